@@ -1,0 +1,8 @@
+* supplies at the corner
+vdd vdd 0 {vsup}
+vdig vdig 0 {vsup}
+vreference vreference 0 {vref}
+rreference vreference vref 1k
+
+* phase held for the operating point
+.ic v(xdut.xtimer.q)={vsup} v(xdut.xtimer.qb)=0 v(xdut.capa)=0 v(xdut.capb)=0

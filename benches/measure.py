@@ -1,0 +1,145 @@
+"""Waveform measurements for the converter's benches."""
+import math
+from pathlib import Path
+
+CLOCK_HZ = 50e6
+COUNTED_CYCLES = 32
+SKIPPED_CYCLES = 2
+COMPARE_TICKS = 349
+TIMEOUT_TICKS = 1023
+CAL_HZ = 4.545e6
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_columns(path, count):
+    """Rows of an ngspice wrdata file with `count` signals, as (time, value) column pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    columns = [[] for _ in range(2 * count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(words)} fields where {2 * count} were expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 3:
+        raise MeasureError(f"{path} holds {len(columns[0])} rows")
+    return columns
+
+
+def rising_edges(times, values, level):
+    """Times at which the signal crosses level going up, interpolated between samples."""
+    if len(times) != len(values):
+        raise MeasureError("time and value columns differ in length")
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after:
+            share = (level - before) / (after - before)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def periods(edges):
+    return [later - earlier for earlier, later in zip(edges, edges[1:])]
+
+
+def settled_period(edges, skip=1, least=3, tolerance=None):
+    """Mean period after `skip` periods, from at least `least` periods.
+
+    With a tolerance, the last two periods must agree within it (as a fraction),
+    so a reading taken while a slow node still moves is refused.
+    """
+    spans = periods(edges)[skip:]
+    if len(spans) < least:
+        raise MeasureError(f"{len(spans)} periods after skipping {skip}, {least} needed")
+    if tolerance is not None:
+        drift = abs(spans[-1] - spans[-2]) / spans[-1]
+        if drift > tolerance:
+            raise MeasureError(f"the last two periods differ by {100 * drift:.3f}%, more than {100 * tolerance:.3f}%")
+    return sum(spans) / len(spans)
+
+
+def error_pct(measured, target):
+    if target == 0:
+        raise MeasureError("a zero target")
+    return 100.0 * (measured - target) / target
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    return max(values, key=abs)
+
+
+def count_ticks(period, clock_hz=CLOCK_HZ, cycles=COUNTED_CYCLES):
+    """Clock ticks counted over `cycles` oscillator cycles, the window opening on a tick."""
+    if period <= 0:
+        raise MeasureError("a period must be positive")
+    return math.floor(cycles * period * clock_hz + 1e-9)
+
+
+def keeps_bit(period):
+    """The search keeps a trial bit when the oscillator is still at or below the compare point."""
+    return count_ticks(period) > COMPARE_TICKS
+
+
+def timed_out(period, clock_hz=CLOCK_HZ):
+    """A step times out when its skipped and counted cycles outlast the timeout from the trial bit."""
+    return period is None or (SKIPPED_CYCLES + COUNTED_CYCLES) * period * clock_hz > TIMEOUT_TICKS
+
+
+def search(period_at, bits=5):
+    """Successive approximation of the trim code, MSB first, as the calibration logic does it.
+
+    period_at(code) returns the oscillator period at that code, or None when it did not
+    oscillate. A step that times out counts as slow. Returns (code, steps) with one
+    (code, ticks) per step, ticks None for a timeout.
+    """
+    code, steps = 0, []
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        period = period_at(trial)
+        ticks = None if timed_out(period) else count_ticks(period)
+        steps.append((trial, ticks))
+        if ticks is None or ticks > COMPARE_TICKS:
+            code = trial
+    return code, steps
+
+
+def settle_time(times, values, tolerance, final=None):
+    """Time after which the signal stays within tolerance (a fraction) of its final value."""
+    if len(times) != len(values) or not times:
+        raise MeasureError("no samples to settle")
+    final = values[-1] if final is None else final
+    if final == 0:
+        raise MeasureError("a zero final value")
+    band = abs(tolerance * final)
+    for index in range(len(values) - 1, -1, -1):
+        if abs(values[index] - final) > band:
+            if index == len(values) - 1:
+                raise MeasureError("the signal ends outside its band")
+            return times[index + 1]
+    return times[0]
+
+
+def period_after(edges, time):
+    """The first whole period that starts at or after `time`."""
+    later = [edge for edge in edges if edge >= time]
+    if len(later) < 2:
+        raise MeasureError(f"fewer than two rising edges after {time:.3e} s")
+    return later[1] - later[0]

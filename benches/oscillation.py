@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Figures of the top-level benches, from the waveforms that their decks write."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, error_pct, period_after, read_columns, rising_edges,  # noqa: E402
+                     settle_time, settled_period, worst)
+
+MID_DECADE_HZ = 5e6 / 10 ** 0.5
+SETTLED = 1e-3
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def supply_volts():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def osc_period(path, level, skip=1, tolerance=SETTLED):
+    times, values = read_columns(path, 1)
+    return settled_period(rising_edges(times, values, level), skip=skip, tolerance=tolerance)
+
+
+def whole(here, level):
+    errors = []
+    for number in range(4):
+        frequency = 1 / osc_period(here / f"whole_range{number}.dat", level)
+        errors.append(error_pct(frequency, MID_DECADE_HZ))
+        print(f"freq_mhz_r{number} = {frequency / 1e6:.5f}")
+        print(f"error_pct_r{number} = {errors[-1]:.3f}")
+    print(f"error_pct = {abs(worst(errors)):.3f}")
+
+
+def supply(here, level):
+    frequencies = {}
+    for volts in ("1.62", "1.8", "1.98"):
+        frequencies[volts] = 1 / osc_period(here / f"supply_{volts}.dat", float(volts) / 2)
+        print(f"freq_mhz_{volts.replace('.', 'v')} = {frequencies[volts] / 1e6:.5f}")
+    spread = max(frequencies.values()) - min(frequencies.values())
+    print(f"shift_pct = {100 * spread / frequencies['1.8']:.4f}")
+
+
+def startup(here, level):
+    final = osc_period(here / "startup_final.dat", level)
+    errors = []
+    for case in ("zero", "high"):
+        times, values = read_columns(here / f"startup_{case}.dat", 1)
+        period = period_after(rising_edges(times, values, level), 15e-6)
+        errors.append(error_pct(period, final))
+        print(f"period_error_pct_{case} = {errors[-1]:.3f}")
+    print(f"final_period_ns = {final * 1e9:.3f}")
+    print(f"period_error_pct = {abs(worst(errors)):.3f}")
+    times, current = read_columns(here / "startup_bias.dat", 1)
+    print(f"bias_settle_us = {settle_time(times, current, 0.02) * 1e6:.3f}")
+
+
+BENCHES = {"whole": whole, "supply": supply, "startup": startup}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: oscillation.py {'|'.join(BENCHES)}")
+    try:
+        BENCHES[sys.argv[1]](folder(), supply_volts() / 2)
+    except MeasureError as error:
+        sys.exit(f"oscillation.py {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

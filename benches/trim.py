@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Trim search at 110 kOhm, then the linearity points at the picked code."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (CAL_HZ, MeasureError, error_pct, read_columns, rising_edges,  # noqa: E402
+                     search, settled_period, worst)
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TEST_OHMS = 110e3
+DECADE_START = [1e3, 10e3, 100e3, 1e6]
+POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
+SETTLED = 1e-3
+
+DECK = """trim bench run {name}
+.include {header}
+.include {netlist}
+.include {root}/cells/dialrange.spice
+.include {root}/benches/fixture.inc
+.include {root}/benches/held.inc
+.include {cells}
+.param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms}
+.control
+save v(osc)
+tran 0.2n {stop}
+wrdata {name}.dat v(osc)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, range_, code, calon, ohms, hertz):
+    """Period of osc from a transient that starts at the held operating point, None if it stood still."""
+    stop = 7.5 / hertz + (2e-6 if range_ == 3 else 0.5e-6)
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
+                                stop=f"{stop:.3e}"))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    times, values = read_columns(folder / f"{name}.dat", 1)
+    edges = rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
+    if len(edges) < 2:
+        return None
+    return settled_period(edges, skip=1, least=4, tolerance=SETTLED)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    found = {}
+
+    def period_at(code):
+        found[code] = simulate(folder, f"search_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
+        return found[code]
+
+    code, steps = search(period_at)
+    for trial, ticks in steps:
+        print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")
+    print(f"code = {code}")
+
+    period = found[code] if code in found else simulate(folder, f"cal_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
+    if period is None:
+        raise MeasureError(f"no oscillation at the picked code {code}")
+    calibrated = 1 / period
+    print(f"cal_freq_mhz = {calibrated / 1e6:.5f}")
+    print(f"cal_error_pct = {abs(error_pct(calibrated, CAL_HZ)):.3f}")
+
+    errors = []
+    for range_, start in enumerate(DECADE_START):
+        for label, multiple in POINTS.items():
+            ohms = start * multiple
+            line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
+            period = simulate(folder, f"lin_r{range_}_{label}", range_, code, 0, f"{ohms:.6g}", line)
+            if period is None:
+                raise MeasureError(f"no oscillation at {ohms:.6g} Ohm on range {range_}")
+            measured = 1 / period
+            errors.append(error_pct(measured, line))
+            print(f"lin_err_pct_r{range_}_{label} = {errors[-1]:.3f}")
+    print(f"linearity_error_pct = {abs(worst(errors)):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"trim: {error}")

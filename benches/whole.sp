@@ -1,0 +1,32 @@
+whole circuit at trim code 16 on every range at its mid-decade resistor
+.include ../cells/dialrange.spice
+.include fixture.inc
+.include held.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vsup={vdd} range=0 code=16 calon=0 rsensor=3162.3
+.control
+save v(osc)
+tran 0.2n 4u
+wrdata whole_range0.dat v(osc)
+
+alterparam range=1
+alterparam rsensor=31623
+reset
+tran 0.2n 4u
+wrdata whole_range1.dat v(osc)
+
+alterparam range=2
+alterparam rsensor=316230
+reset
+tran 0.2n 4u
+wrdata whole_range2.dat v(osc)
+
+* range 3 runs longer, because its mirror gate line settles over several periods
+alterparam range=3
+alterparam rsensor=3162300
+reset
+tran 0.2n 8u
+wrdata whole_range3.dat v(osc)
+.endc
+.end

@@ -1,0 +1,145 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def square(period, duty, count, step=1e-10, low=0.0, high=1.8, rise=1e-9):
+    """Trapezoid wave starting low, first rising edge centred at period/4."""
+    times, values = [], []
+    total = int(count * period / step)
+    for index in range(total):
+        time = index * step
+        phase = (time - period / 4) % period
+        if phase < rise / 2 or phase > period - rise / 2:
+            offset = phase if phase < rise / 2 else phase - period
+            level = low + (high - low) * (0.5 + offset / rise)
+        elif phase < duty * period - rise / 2:
+            level = high
+        elif phase < duty * period + rise / 2:
+            level = high - (high - low) * (0.5 + (phase - duty * period) / rise)
+        else:
+            level = low
+        times.append(time)
+        values.append(level)
+    return times, values
+
+
+def test_period_of_known_wave():
+    times, values = square(220e-9, 0.3, 6)
+    edges = measure.rising_edges(times, values, 0.9)
+    assert measure.settled_period(edges, skip=1) == pytest.approx(220e-9, rel=1e-3)
+
+
+def test_rising_not_falling_edges():
+    times, values = square(220e-9, 0.3, 4)
+    edges = measure.rising_edges(times, values, 0.9)
+    assert edges[0] == pytest.approx(55e-9, abs=0.2e-9)
+    assert edges[1] == pytest.approx(275e-9, abs=0.2e-9)
+
+
+def test_too_few_periods_fail():
+    times, values = square(220e-9, 0.5, 2.5)
+    edges = measure.rising_edges(times, values, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period(edges, skip=1, least=3)
+
+
+def test_drifting_periods_refused():
+    edges = [0.0, 100e-9, 201e-9, 303e-9, 406e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period(edges, skip=0, tolerance=1e-3)
+    steady = [0.0, 100e-9, 200.01e-9, 300.02e-9, 400.03e-9]
+    assert measure.settled_period(steady, skip=0, tolerance=1e-3) == pytest.approx(100e-9, rel=1e-3)
+
+
+def test_error_sign():
+    assert measure.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert measure.error_pct(0.9, 1.0) == pytest.approx(-10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.error_pct(1.0, 0.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([-3.0, 2.0, 1.0]) == -3.0
+    assert measure.worst([2.5, -1.0]) == 2.5
+    assert measure.worst([-1.0, 2.5]) == 2.5
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_count_at_calibration_point():
+    assert measure.count_ticks(1 / 4.545e6) == 352
+    assert measure.count_ticks(2 / 4.545e6) == 704
+    assert measure.keeps_bit(1 / 4.5e6)
+    assert not measure.keeps_bit(1 / 4.6e6)
+
+
+def test_search_finds_nearest_code():
+    def period_at(code):
+        return 1 / (3.6e6 * (1 + 0.015 * code))
+
+    code, steps = measure.search(period_at)
+    best = min(range(32), key=lambda trial: abs(1 / period_at(trial) - 4.545e6))
+    assert abs(code - best) <= 1
+    assert [trial for trial, _ in steps][0] == 16
+    assert len(steps) == 5
+
+
+def test_search_counts_timeout_as_slow():
+    code, steps = measure.search(lambda code: None)
+    assert code == 31
+    assert all(ticks is None for _, ticks in steps)
+    fast = measure.search(lambda code: 1 / 20e6)[0]
+    assert fast == 0
+    slow = measure.search(lambda code: 1 / 1.5e6)
+    assert slow[0] == 31 and slow[1][0][1] is None
+    assert not measure.timed_out(1 / 1.7e6) and measure.timed_out(1 / 1.6e6)
+
+
+def test_read_columns(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 0 1\n 1e-9 1.5\n 2e-9 1.8\n")
+    times, values = measure.read_columns(good, 1)
+    assert times[1] == pytest.approx(1e-9) and values[2] == pytest.approx(1.8)
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.dat", 1)
+
+
+@pytest.mark.parametrize("text", [" 0 1\n 1e-9 x\n 2e-9 1\n", " 0 1\n 1e-9\n 2e-9 1\n", " 0 1\n 1e-9 nan\n 2e-9 1\n", ""])
+def test_read_columns_garbled(tmp_path, text):
+    bad = tmp_path / "bad.dat"
+    bad.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(bad, 1)
+
+
+def test_settle_time_of_known_step():
+    times = [index * 1e-6 for index in range(20)]
+    values = [0.0] * 5 + [0.5, 0.9, 0.97, 0.99, 1.01] + [1.0] * 10
+    assert measure.settle_time(times, values, 0.02) == pytest.approx(8e-6)
+    falling = [2.0 - value for value in values]
+    assert measure.settle_time(times, falling, 0.02) == pytest.approx(8e-6)
+    assert measure.settle_time(times, values, 0.05) == pytest.approx(7e-6)
+    assert measure.settle_time(times, values, 0.2) == pytest.approx(6e-6)
+
+
+def test_settle_time_refuses_unsettled_end():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0.0, 1.0, 2.0], [1.0, 1.0, 2.0], 0.02, final=1.0)
+
+
+def test_period_after_a_time():
+    edges = [0.0, 1.0, 2.1, 3.3, 4.6]
+    assert measure.period_after(edges, 2.0) == pytest.approx(1.2)
+    assert measure.period_after(edges, 2.1) == pytest.approx(1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.period_after(edges, 4.0)
