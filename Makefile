@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all gmid test clean
+.PHONY: all gmid test demo clean
 
 all: gmid
 
@@ -8,6 +8,9 @@ gmid: build/gmid/nfet_01v8_tt.csv
 
 build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out build/gmid
+
+demo:
+	signoff sim signoff/dialrange.toml demo --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests

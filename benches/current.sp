@@ -1,10 +1,10 @@
 whole circuit supply current with 1 kOhm on range 0 after calibration
+.param vsup={vdd} range=0 code=16 calon=0 rsensor=1k
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup={vdd} range=0 code=16 calon=0 rsensor=1k
 .control
 save v(osc) i(vdd)
 tran 0.2n 2u

@@ -35,6 +35,11 @@ def whole(here, level):
     print(f"error_pct = {abs(worst(errors)):.3f}")
 
 
+def demo(here, level):
+    frequency = 1 / osc_period(here / "demo.dat", level)
+    print(f"freq_mhz = {frequency / 1e6:.5f}")
+
+
 def supply(here, level):
     frequencies = {}
     for volts in ("1.62", "1.8", "1.98"):
@@ -58,7 +63,7 @@ def startup(here, level):
     print(f"bias_settle_us = {settle_time(times, current, 0.02) * 1e6:.3f}")
 
 
-BENCHES = {"whole": whole, "supply": supply, "startup": startup}
+BENCHES = {"demo": demo, "whole": whole, "supply": supply, "startup": startup}
 
 
 def main():

@@ -1,9 +1,9 @@
 whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
+.param vsup={vdd} range=2 code=16 calon=1 rsensor=1meg capstart=0 held=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup={vdd} range=2 code=16 calon=1 rsensor=1meg capstart=0 held=0
 vdd vdd 0 pwl(0 {held*vsup} 10u {vsup})
 vdig vdig 0 pwl(0 {held*vsup} 10u {vsup})
 vreference vreference 0 pwl(0 {held*vref} 10u {vref})
@@ -12,10 +12,11 @@ rreference vreference vref 1k
 .ic v(xdut.capa)={capstart} v(xdut.capb)={capstart} v(xdut.xtimer.q)={held*vsup} v(xdut.xtimer.qb)=0
 
 .control
-save v(osc) BIASPROBE
+* core current as the drop on the beta multiplier resistor
+save v(osc) v(xdut.xbias.vr)
 tran 0.5n 16.5u uic
 wrdata startup_zero.dat v(osc)
-wrdata startup_bias.dat BIASPROBE
+wrdata startup_bias.dat v(xdut.xbias.vr)
 
 * both capacitors above the threshold at the start
 alterparam capstart=0.7

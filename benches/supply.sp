@@ -1,10 +1,10 @@
 whole circuit at 3 MOhm on range 3 at 1.62, 1.8 and 1.98 V
+.param vsup=1.62 range=3 code=16 calon=0 rsensor=3e6
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup=1.62 range=3 code=16 calon=0 rsensor=3e6
 .control
 save v(osc)
 tran 0.2n 8u

@@ -19,11 +19,11 @@ SETTLED = 1e-3
 DECK = """trim bench run {name}
 .include {header}
 .include {netlist}
+.param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms}
 .include {root}/cells/dialrange.spice
 .include {root}/benches/fixture.inc
 .include {root}/benches/held.inc
 .include {cells}
-.param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms}
 .control
 save v(osc)
 tran 0.2n {stop}

@@ -1,10 +1,10 @@
 whole circuit at trim code 16 on every range at its mid-decade resistor
+.param vsup={vdd} range=0 code=16 calon=0 rsensor=3162.3
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vsup={vdd} range=0 code=16 calon=0 rsensor=3162.3
 .control
 save v(osc)
 tran 0.2n 4u

@@ -1,0 +1,13 @@
+whole circuit at tt with 316 kOhm on range 2
+.param vsup={vdd} range=2 code=16 calon=0 rsensor=316.23k
+.include ../cells/dialrange.spice
+.include fixture.inc
+.include held.inc
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.control
+save v(osc)
+tran 0.2n 4u
+wrdata demo.dat v(osc)
+.endc
+.end

@@ -1,0 +1,97 @@
+sensor voltage loop stability
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param range=2 rfilm=110k calhigh=0
+
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 1k
+
+* range and cal controls
+vsel0 sel0_in 0 {range==0 ? vdd : 0}
+vsel1 sel1_in 0 {range==1 ? vdd : 0}
+vsel2 sel2_in 0 {range==2 ? vdd : 0}
+vsel3 sel3_in 0 {range==3 ? vdd : 0}
+vcal cal_in 0 {calhigh*vdd}
+xsel0 sel0_in 0 0 vdd vdd rsel0 sky130_fd_sc_hd__buf_2
+xsel1 sel1_in 0 0 vdd vdd rsel1 sky130_fd_sc_hd__buf_2
+xsel2 sel2_in 0 0 vdd vdd rsel2 sky130_fd_sc_hd__buf_2
+xsel3 sel3_in 0 0 vdd vdd rsel3 sky130_fd_sc_hd__buf_2
+xcal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+
+* blocks
+xbias vdd 0 floor cmpa cmpb bias
+xcmpa cmpa cmpa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmpb cmpb cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaps vref 0 rsel0 rsel1 rsel2 rsel3 vset vth taps
+vinject vset_hold vset dc 0 ac 1
+xhold vdd 0 floor tail vset_hold cal sensor testpin drain vhold
+
+* The mirror cell is still a stub, so a kit-device stand-in gives the diode and its
+* half-size tail copy. It must be replaced by the mirror cell once that holds a circuit.
+xdiode drain drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcopy tail drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pins
+rsensor sensor 0 {rfilm}
+csensor sensor 0 5p
+rtest testpin 0 110k
+ctest testpin 0 5p
+
+.control
+save v(sensor) v(testpin) v(vset_hold)
+
+compose ranges values 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 2
+compose films values 830 1k 10k 12.5k 8.3k 10k 100k 125k 83k 100k 1meg 1.25meg 830k 1meg 10meg 12.5meg 110k
+compose cals values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1
+let point = 0
+let found = 0
+let worst = 1000
+let worst_unity = 0
+let level = 0
+let film = 0
+let cal_level = 0
+
+foreach label pm_r0_083 pm_r0_1 pm_r0_10 pm_r0_125 pm_r1_083 pm_r1_1 pm_r1_10 pm_r1_125 pm_r2_083 pm_r2_1 pm_r2_10 pm_r2_125 pm_r3_083 pm_r3_1 pm_r3_10 pm_r3_125 pm_cal_110k
+  let level = ranges[point]
+  let film = films[point]
+  let cal_level = cals[point]
+  alterparam range = $&level
+  alterparam rfilm = $&film
+  alterparam calhigh = $&cal_level
+  reset
+  ac dec 40 100 200meg
+
+  * The loop is a unity-gain follower, so T = H/(1 - H) with H from vset to the pin.
+  if cal_level > 0
+    let closed = v(testpin)/v(vset_hold)
+  else
+    let closed = v(sensor)/v(vset_hold)
+  end
+  let open = closed/(1 - closed)
+  let open_magnitude = abs(open)
+  let open_phase = 180/pi*cph(open)
+  let unity = -1
+  let phase = 0
+  meas ac unity when open_magnitude=1 fall=1
+  if unity > 0
+    meas ac phase find open_phase at=unity
+    let margin = 180 + phase
+    echo "$label = $&margin"
+    let found = found + 1
+    if margin < worst
+      let worst = margin
+      let worst_unity = unity
+    end
+  end
+  let point = point + 1
+end
+
+if found = 17
+  let unity_mhz = worst_unity/1e6
+  echo "phase_margin_deg = $&worst"
+  echo "unity_mhz = $&unity_mhz"
+end
+.endc
+
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below names a failing case, worked by hand from the PDK's model files, and the fix that the circuit now carries. The last column names the bench or run that shows the fix, or the part of the design that is not built yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - With 40 dB of supply rejection the film voltage moves 0.9% of 400 mV between 1.62 V and 1.98 V, and the comparator trip point moves as much again. The supply budget summed to 1.5% against a limit of 1%.
+     - At least 52 dB from vdd to the film voltage and to the trip point. The supply budget is 0.9%.
+     - supply bench (row supply_shift); vhold_block prints psrr_db, timer_block prints trip_shift_mv
+   * - R2
+     - high
+     - A native pass device with a fixed OTA load needs a gate near 40 mV at ff_hot on ranges 0 and 1, below the OTA's output floor, so the pin reads 8 to 22% high.
+     - The OTA load is the pass device's type at its current density, and the tail is a copy of the film current. The residue V_r/A is one fraction on every range and calibration removes it.
+     - vhold_block prints pin_error_pct and gate_v at 0.83 R0 ss_cold and 12.5 R0 ff_hot; trim bench linearity points
+   * - R3
+     - high
+     - The diode's drain sits at its own V_SG, which moves 0.4 V between ranges 0 and 2, while fixed output cascodes hold the outputs still. The range-0 ratio moves 1 to 10%.
+     - Diode and outputs are cascoded on one gate voltage from a small diode fed by a copy of the film current.
+     - mirror_block prints each range's ratio error at both decade ends
+   * - R4
+     - high
+     - 60 uA of comparators give about 5 ns of delay at 4.5 mV/ns and 13.5 ns at 0.5 mV/ns, so every 10 R0 end reads 3.2% off.
+     - Limited-swing first stage, 90 uA for both comparators, budget 2 ns and 5 ns.
+     - timer_block prints delay_fast_ns and delay_slow_ns; trim bench linearity_error_pct
+   * - R5
+     - medium
+     - Code 16 gave 0.966 of nominal, so ss_cold needed codes near the top of the range and the function row read -17%.
+     - Trim spans 0.86 to 1.30, code 16 gives 1.04, no step exceeds 1.7%.
+     - mirror_block prints trim_lo, trim_hi and trim_step_max_pct; trim bench prints the picked code at each corner; whole bench
+   * - R6
+     - medium
+     - One fixed OTA tail left a window of 1.4 to 1.75 between settling at 110 kOhm and 45 degrees at 1.25 MOhm, narrower than the corner spread of gm/C.
+     - The OTA tail is a copy of the film current plus a floor, so the loop's unity-gain frequency tracks the pin pole.
+     - loop bench (row loop_stability, 16 points)
+   * - R7
+     - medium
+     - Unselected outputs cut off by their cascodes alone leak about 12.5 nA into 0.5 uA at 10 kOhm on range 0 at ff_hot.
+     - An unselected output has its mirror gate and its cascode gate at vdd.
+     - mirror_block prints leak_pct; trim bench linearity at ff_hot
+   * - R8
+     - medium
+     - With no oscillation the search waits for two edges before its timeout starts, so it hangs with the clock running.
+     - The timeout starts when the trial bit is set and covers the skipped cycles. A timed-out step counts as slow and sets err.
+     - not yet built (calibration logic and its bench); the first-cut search in the trim bench counts a step that outlasts 1023 ticks as slow
+   * - R9
+     - medium
+     - Both capacitors above threshold assert S = R = 1, both NOR outputs fall, and no capacitor charges.
+     - The phases come from one latch output. Start-up is shown from all nodes at 0 V and from both capacitors above threshold.
+     - startup bench (both initial states); timer_block prints start_both_high_ok
+   * - R10
+     - medium
+     - The calibration row, which holds on the extracted core, had no configuration that extracts the drawn mirror.
+     - The mirror's layout key makes every row simulate its extraction, and a configuration of kind analog holds its DRC, LVS and one row.
+     - not yet built (drawn mirror and its configuration)
+   * - R11
+     - medium
+     - Waiting for the film loop to settle at every point cost about 310 CPU-minutes for the whole sign-off.
+     - Transients start from the DC operating point with the timer's phase held and measure a few periods.
+     - every top-level bench; CPU times in the README
+   * - R12
+     - low
+     - The OTA offset was benched only at the highest tail, where the load's share of the offset is smallest.
+     - The offset bench runs at the lowest tail (10 MOhm on range 3).
+     - ota bench (row ota_offset)
+   * - R13
+     - low
+     - The osc port was taken as a 5 pF pin, which costs 45 uA at 5 MHz.
+     - osc drives a flip-flop input and 50 fF. The current budget is 196 uA.
+     - current bench (row supply_current)
+   * - R14
+     - high
+     - Make-before-break steering shares the full capacitor's charge with the empty one, so each half-period starts near 0.25 V.
+     - Non-overlapping phases disconnect the full capacitor and release the empty one from reset before it is connected.
+     - timer_block prints vempty_mv; trim bench calibration and linearity
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - At power-up the film current is zero and the OTA tail is the 2 nA floor alone. It slews a compensated pass gate by about 3 mV/us, far too slowly for the period to settle 15 us after the ramp starts.
+     - A start-up tail of about 0.5 uA flows while cal is high. The 2 nA floor stays for normal operation.
+     - vhold_block prints startup_us with cal high and low; loop bench at 110 kOhm with cal high; startup bench
+   * - C2
+     - medium
+     - When calibration ends and the host has selected range 3 at 10 MOhm, the 125-unit output's gate joins the diode's gate line from vdd and nearly stops the oscillator for tens of microseconds while done is already high.
+     - The host waits a settling time after done, given in the datasheet and shown by a transistor transient from calibration to 10 MOhm on range 3.
+     - not yet built (handover bench); listed as open
+   * - C3
+     - medium
+     - On range 3 the gate line settles with a time constant of about three periods, so the first periods after release can differ from the settled value by several percent.
+     - Range 3 runs longer, and a reading is refused unless its last two periods agree within 0.1%.
+     - whole bench and trim bench linearity points (both refuse an unsettled reading)

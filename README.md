@@ -1,0 +1,54 @@
+# dialrange_ohm_oscillator
+
+dialrange_ohm_oscillator is a self-calibrating resistance-to-frequency converter for a SKY130 sensor hub. It reads a metal-oxide gas film of 1 kOhm to 10 MOhm on four decade ranges that the host selects, and maps each decade to 0.5 to 5 MHz (readings are valid from 0.4 to 6 MHz). It is transistor-level IP in hand-written SPICE on the sky130A PDK.
+
+An OTA and an NMOS pass device hold the film at a tap voltage V_r. The film current flows into a subthreshold PMOS diode mirror, whose range outputs fold every decade of film current into one 0.5 to 5 uA decade. That current charges two 1 pF MIM capacitors in turn, and two comparators against a 0.5 V threshold with a NOR latch swap them.
+
+    f = k_r V_r / (2 R C V_th) / (1 + 2 f t_d)
+
+V_r and V_th are taps of one resistor string on the reference, so the frequency does not depend on the reference value. A 5-bit trim scales every mirror ratio together and is set at start-up by a successive-approximation search against 110 kOhm on the test pin.
+
+## Block diagram
+
+    vref --> taps --+-- vset (50/100/200/400 mV) --> vhold (OTA + pass) --> sensor / testpin
+                    +-- vth (500 mV)                   drain |  ^ tail
+                                                             v  |
+    bias -- ib_floor, ib_cmpa, ib_cmpb           mirror (diode, trim, cascodes, outputs, steering)
+                                                             | capa, capb
+                                                 timer (2 x 1 pF, 2 comparators, NOR latch) --> osc
+
+| cell | file | content |
+|---|---|---|
+| bias | cells/bias.spice | beta multiplier with start-up, cascoded current sinks for the OTA floor and both comparators |
+| taps | cells/taps.spice | 24 res_high_po units from vref, tap select, decoupled threshold |
+| vhold | cells/vhold.spice | PMOS-input five-transistor OTA, NMOS pass device, pin select with Kelvin sense |
+| mirror | cells/mirror.spice | PMOS diode with 5-bit trim, cascodes, four range outputs, OTA tail copy, charge steering |
+| timer | cells/timer.spice | two 1 pF capacitors with resets, two comparators, NOR latch, non-overlapping phases, output buffer |
+| dialrange | cells/dialrange.spice | the top: the five blocks |
+
+## Ranges
+
+| range | decade | V_r | mirror ratio | film current |
+|---|---|---|---|---|
+| 0 | 1 k to 10 kOhm | 50 mV | 0.1 | 5 to 50 uA |
+| 1 | 10 k to 100 kOhm | 100 mV | 0.5 | 1 to 10 uA |
+| 2 | 100 k to 1 MOhm | 200 mV | 2.5 | 0.2 to 2 uA |
+| 3 | 1 M to 10 MOhm | 400 mV | 12.5 | 40 to 400 nA |
+
+## Results
+
+RESULTS
+
+## Set-up
+
+The tools come with the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI (pytest, matplotlib, gdstk).
+
+Run the whole circuit at tt with 316 kOhm on range 2 and print its frequency:
+
+    make demo
+
+Pass the tests (the measurement code's unit tests):
+
+    make test
+
+`bash .ci/run` installs the packages, builds the gm/ID tables, passes the tests and runs `signoff run signoff/dialrange.toml` whole, then prints the open items of signoff/pending.
