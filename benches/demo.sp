@@ -1,5 +1,5 @@
 whole circuit at tt with 316 kOhm on range 2
-.param vsup={vdd} range=2 code=16 calon=0 rsensor=316.23k
+.param vsup={vdd} range=2 code=16 calon=0 rsensor=316.23k switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc

@@ -1,6 +1,5 @@
 * controls through kit buffers on the bench's logic supply
-* range and cal ramp to later and latercal over 1 ns at switchtime, which by default never comes
-.param switchtime=1 later=0 latercal=0
+* range and cal ramp to later and latercal over 1 ns at switchtime
 .param select0={range==0 ? 1 : 0} select1={range==1 ? 1 : 0} select2={range==2 ? 1 : 0} select3={range==3 ? 1 : 0}
 .param after0={later==0 ? 1 : 0} after1={later==1 ? 1 : 0} after2={later==2 ? 1 : 0} after3={later==3 ? 1 : 0}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}

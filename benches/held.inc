@@ -5,4 +5,6 @@ vreference vreference 0 {vref}
 rreference vreference vref 1k
 
 * phase held for the operating point
-.ic v(xdut.xtimer.q)={vsup} v(xdut.xtimer.qb)=0 v(xdut.capa)=0 v(xdut.capb)=0
+* capa sits at mid-ramp so the steering node, and with it the mirror's gate line,
+* starts near its mean voltage over a period
+.ic v(xdut.xtimer.q)={vsup} v(xdut.xtimer.qb)=0 v(xdut.capa)=0.25 v(xdut.capb)=0

@@ -59,17 +59,23 @@ def periods(edges):
 def settled_period(edges, skip=1, least=3, tolerance=None):
     """Mean period after `skip` periods, from at least `least` periods.
 
-    With a tolerance, the last two periods must agree within it (as a fraction),
-    so a reading taken while a slow node still moves is refused.
+    With a tolerance, the means of the earlier and the later half of those periods
+    must agree within it (as a fraction), so a reading taken while a slow node still
+    moves is refused. Halves rather than single periods keep the simulator's timestep
+    noise out of the test.
     """
     spans = periods(edges)[skip:]
     if len(spans) < least:
         raise MeasureError(f"{len(spans)} periods after skipping {skip}, {least} needed")
+    mean = sum(spans) / len(spans)
     if tolerance is not None:
-        drift = abs(spans[-1] - spans[-2]) / spans[-1]
+        half = len(spans) // 2
+        earlier, later = spans[:half], spans[-half:]
+        drift = abs(sum(later) / half - sum(earlier) / half) / mean
         if drift > tolerance:
-            raise MeasureError(f"the last two periods differ by {100 * drift:.3f}%, more than {100 * tolerance:.3f}%")
-    return sum(spans) / len(spans)
+            raise MeasureError(f"the period drifts by {100 * drift:.3f}% between the halves of the reading, "
+                               f"more than {100 * tolerance:.3f}%")
+    return mean
 
 
 def error_pct(measured, target):

@@ -5,11 +5,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, error_pct, period_after, read_columns, rising_edges,  # noqa: E402
+from measure import (MeasureError, error_pct, period_after, periods, read_columns, rising_edges,  # noqa: E402
                      settle_time, settled_period, worst)
 
 MID_DECADE_HZ = 5e6 / 10 ** 0.5
 SETTLED = 1e-3
+HANDOVER_US = 0.5
+HANDOVER_BAND = 5e-3
 
 
 def folder():
@@ -63,7 +65,17 @@ def startup(here, level):
     print(f"bias_settle_us = {settle_time(times, current, 0.02) * 1e6:.3f}")
 
 
-BENCHES = {"demo": demo, "whole": whole, "supply": supply, "startup": startup}
+def handover(here, level):
+    times, values = read_columns(here / "handover.dat", 1)
+    edges = [edge for edge in rising_edges(times, values, level) if edge > HANDOVER_US * 1e-6]
+    final = settled_period(edges[-5:], skip=0, least=4, tolerance=SETTLED)
+    spans = periods(edges)
+    settled = settle_time(edges[1:], spans, HANDOVER_BAND, final=final)
+    print(f"final_freq_mhz = {1e-6 / final:.5f}")
+    print(f"settle_us = {settled * 1e6 - HANDOVER_US:.3f}")
+
+
+BENCHES = {"demo": demo, "handover": handover, "whole": whole, "supply": supply, "startup": startup}
 
 
 def main():

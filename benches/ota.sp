@@ -1,5 +1,5 @@
 ota offset at the lowest tail
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param range=3 rfilm=10meg calhigh=0
 
@@ -26,10 +26,14 @@ xcmpb cmpb cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xtaps vref 0 rsel0 rsel1 rsel2 rsel3 vset vth taps
 xhold vdd 0 floor tail vset cal sensor testpin drain vhold
 
-* The mirror cell is still a stub, so a kit-device stand-in gives the diode and its
-* half-size tail copy. It must be replaced by the mirror cell once that holds a circuit.
-xdiode drain drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcopy tail drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mirror at trim code 16, steering held on capa at mid-ramp
+vtrim_high trim_high_in 0 {vdd}
+vtrim_low trim_low_in 0 0
+xtrim_high trim_high_in 0 0 vdd vdd trim_high sky130_fd_sc_hd__buf_2
+xtrim_low trim_low_in 0 0 vdd vdd trim_low sky130_fd_sc_hd__buf_2
+xmirror vdd 0 drain tail rsel0 rsel1 rsel2 rsel3 trim_low trim_low trim_low trim_low trim_high trim_high trim_low capa capb mirror
+vcapa capa 0 0.25
+vcapb capb 0 0
 
 * pins
 rsensor sensor 0 {rfilm}

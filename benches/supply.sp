@@ -1,5 +1,5 @@
 whole circuit at 3 MOhm on range 3 at 1.62, 1.8 and 1.98 V
-.param vsup=1.62 range=3 code=16 calon=0 rsensor=3e6
+.param vsup=1.62 range=3 code=16 calon=0 rsensor=3e6 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc

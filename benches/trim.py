@@ -19,7 +19,7 @@ SETTLED = 1e-3
 DECK = """trim bench run {name}
 .include {header}
 .include {netlist}
-.param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms}
+.param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms} switchtime=1 later=0 latercal=0
 .include {root}/cells/dialrange.spice
 .include {root}/benches/fixture.inc
 .include {root}/benches/held.inc

@@ -1,5 +1,5 @@
 whole circuit at trim code 16 on every range at its mid-decade resistor
-.param vsup={vdd} range=0 code=16 calon=0 rsensor=3162.3
+.param vsup={vdd} range=0 code=16 calon=0 rsensor=3162.3 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc

@@ -36,4 +36,9 @@ xms3 t8 rsel3 vset vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * vth decoupling
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* vset decoupling
+* The OTA's input gate couples its tail into vset, and with the string's 24 kohm
+* behind it that path made the film loop ring up at 3 MHz on range 0.
+xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
 .ends taps

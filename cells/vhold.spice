@@ -39,8 +39,8 @@ xsense_test testpin cal sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xfloor_diode ib_floor ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/id 25, w/l a fiftieth of the diode for about 2 nA
 xfloor tail ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gm/id 25, five times the diode for about 0.5 uA
-xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gm/id 25, twenty times the diode for about 2 uA
+xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * switch, on while cal is high
 xkick_switch tail calb kick vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -53,6 +53,8 @@ def test_drifting_periods_refused():
     edges = [0.0, 100e-9, 201e-9, 303e-9, 406e-9]
     with pytest.raises(measure.MeasureError):
         measure.settled_period(edges, skip=0, tolerance=1e-3)
+    noisy = [0.0, 100.1e-9, 199.95e-9, 300.1e-9, 399.95e-9]
+    assert measure.settled_period(noisy, skip=0, tolerance=1e-3) == pytest.approx(100e-9, rel=1e-3)
     steady = [0.0, 100e-9, 200.01e-9, 300.02e-9, 400.03e-9]
     assert measure.settled_period(steady, skip=0, tolerance=1e-3) == pytest.approx(100e-9, rel=1e-3)
 
