@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all gmid test demo clean
+.PHONY: all gmid test demo handover clean
 
 all: gmid
 
@@ -11,6 +11,9 @@ build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 
 demo:
 	signoff sim signoff/dialrange.toml demo --corner tt
+
+handover:
+	signoff sim signoff/dialrange.toml handover --corner tt,ss_cold,ff_hot
 
 test:
 	$(PYTHON) -m pytest -q tests

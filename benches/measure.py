@@ -56,8 +56,8 @@ def periods(edges):
     return [later - earlier for earlier, later in zip(edges, edges[1:])]
 
 
-def settled_period(edges, skip=1, least=3, tolerance=None):
-    """Mean period after `skip` periods, from at least `least` periods.
+def settled_period(edges, skip=1, least=3, tolerance=None, last=None):
+    """Mean period after `skip` periods, from at least `least` periods (the last `last` of them if given).
 
     With a tolerance, the means of the earlier and the later half of those periods
     must agree within it (as a fraction), so a reading taken while a slow node still
@@ -65,6 +65,8 @@ def settled_period(edges, skip=1, least=3, tolerance=None):
     noise out of the test.
     """
     spans = periods(edges)[skip:]
+    if last is not None:
+        spans = spans[-last:]
     if len(spans) < least:
         raise MeasureError(f"{len(spans)} periods after skipping {skip}, {least} needed")
     mean = sum(spans) / len(spans)

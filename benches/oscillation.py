@@ -22,9 +22,9 @@ def supply_volts():
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def osc_period(path, level, skip=1, tolerance=SETTLED):
+def osc_period(path, level, skip=1, tolerance=SETTLED, last=8):
     times, values = read_columns(path, 1)
-    return settled_period(rising_edges(times, values, level), skip=skip, tolerance=tolerance)
+    return settled_period(rising_edges(times, values, level), skip=skip, tolerance=tolerance, last=last)
 
 
 def whole(here, level):
@@ -68,7 +68,7 @@ def startup(here, level):
 def handover(here, level):
     times, values = read_columns(here / "handover.dat", 1)
     edges = [edge for edge in rising_edges(times, values, level) if edge > HANDOVER_US * 1e-6]
-    final = settled_period(edges[-5:], skip=0, least=4, tolerance=SETTLED)
+    final = settled_period(edges, skip=0, least=8, tolerance=SETTLED, last=8)
     spans = periods(edges)
     settled = settle_time(edges[1:], spans, HANDOVER_BAND, final=final)
     print(f"final_freq_mhz = {1e-6 / final:.5f}")

@@ -15,6 +15,8 @@ TEST_OHMS = 110e3
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
 POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 SETTLED = 1e-3
+# four time constants of range 3's mirror gate line at 1 MOhm, which grows with R
+RANGE3_SETTLE_S = 4.4e-6
 
 DECK = """trim bench run {name}
 .include {header}
@@ -35,7 +37,7 @@ wrdata {name}.dat v(osc)
 
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
-    stop = 7.5 / hertz + (2e-6 if range_ == 3 else 0.5e-6)
+    stop = 9.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
@@ -49,7 +51,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     edges = rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
     if len(edges) < 2:
         return None
-    return settled_period(edges, skip=1, least=4, tolerance=SETTLED)
+    return settled_period(edges, skip=1, least=6, tolerance=SETTLED, last=8)
 
 
 def main():

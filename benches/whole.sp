@@ -26,7 +26,7 @@ wrdata whole_range2.dat v(osc)
 alterparam range=3
 alterparam rsensor=3162300
 reset
-tran 0.2n 8u
+tran 0.2n 16u
 wrdata whole_range3.dat v(osc)
 .endc
 .end

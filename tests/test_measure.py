@@ -145,3 +145,10 @@ def test_period_after_a_time():
     assert measure.period_after(edges, 2.1) == pytest.approx(1.2)
     with pytest.raises(measure.MeasureError):
         measure.period_after(edges, 4.0)
+
+
+def test_last_periods_only():
+    edges = [0.0, 130e-9, 245e-9, 345e-9, 445e-9, 545.05e-9, 645e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period(edges, skip=0, tolerance=1e-3)
+    assert measure.settled_period(edges, skip=0, tolerance=1e-3, last=4) == pytest.approx(100e-9, rel=1e-3)
