@@ -20,28 +20,29 @@ xmtrim3 dtop gtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.4 l=0.5 ad=5.916 as=5.9
 xmtrim4 dtop gtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=40.6 l=0.5 nf=2 ad=11.774 as=11.774 pd=81.78 ps=81.78 $ 2.03 units
 
 * diode cascode, 10 units
-xmdiodecas0 drain vcas dtop vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58 $ unit density as in the output cascodes, gm/id 16 to 24
-xmdiodecas1 drain vcas dtop vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
+* cascode fingers are 2.5/0.5, an eighth of a unit at equal current, because vcas must settle
+* within a period of the oscillator and their gate and overlap capacitance hang on it
+xmdiodecas drain vcas dtop vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=10 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ gm/id 21 at 4 nA a finger to 9.5 at 6 uA, same density as the output cascodes
 
 * cascode bias
 * the copy has no cascode of its own so that it pulls vcas down while the diode is still off,
 * else the mirror can rest with every cascode off
-xmcopy nbias drain vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit
-xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 24 to 8 over the film range, 1:1
-xmnsink vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcasdiode vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l 1/40 of a unit, leaves 0.17 to 0.37 V across every mirror device
+xmcopy nbias drain vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three units, 0.3 of the film current sets the pole of vcas
+xmnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/id 25 to 9 over the film range, 1:1
+xmnsink vcas nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcasdiode vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 18 to 3, leaves 0.14 to 0.45 V across every mirror device
 
 * tail copy, 5 units
 xmtail ttop drain vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58 $ units, gm/id 16 to 24
-xmtailcas tail vcas ttop vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
+xmtailcas tail vcas ttop vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * range 0 output, 1 unit
-xmout0 otop0 gout0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ units and unit cascodes, gm/id 16 to 24
-xmcas0 steer gcas0 otop0 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmout0 otop0 gout0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ units, gm/id 16 to 24
+xmcas0 steer gcas0 otop0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * range 1 output, 5 units
 xmout1_0 otop1 gout1 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas1_0 steer gcas1 otop1 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
+xmcas1 steer gcas1 otop1 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.5 nf=5 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * range 2 output, 25 units
 * a kit device stops at 100 um, so wide outputs repeat a five-finger instance
@@ -50,11 +51,7 @@ xmout2_1 otop2 gout2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=2
 xmout2_2 otop2 gout2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
 xmout2_3 otop2 gout2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
 xmout2_4 otop2 gout2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas2_0 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas2_1 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas2_2 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas2_3 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas2_4 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
+xmcas2 steer gcas2 otop2 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
 
 * range 3 output, 125 units
 xmout3_0 otop3 gout3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
@@ -82,31 +79,11 @@ xmout3_21 otop3 gout3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=
 xmout3_22 otop3 gout3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
 xmout3_23 otop3 gout3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
 xmout3_24 otop3 gout3 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_0 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_1 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_2 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_3 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_4 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_5 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_6 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_7 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_8 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_9 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_10 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_11 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_12 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_13 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_14 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_15 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_16 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_17 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_18 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_19 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_20 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_21 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_22 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_23 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
-xmcas3_24 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58
+xmcas3_0 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
+xmcas3_1 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
+xmcas3_2 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
+xmcas3_3 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
+xmcas3_4 steer gcas3 otop3 vdd sky130_fd_pr__pfet_01v8 w=62.5 l=0.5 nf=25 ad=18.125 as=18.125 pd=125.58 ps=125.58
 
 * range select
 * gate switches are 2 um long because minimum-length ones leak 0.5 nA each into the diode at ff_hot,

@@ -39,9 +39,12 @@ xsense_test testpin cal sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xfloor_diode ib_floor ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/id 25, w/l a fiftieth of the diode for about 2 nA
 xfloor tail ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gm/id 25, twenty times the diode for about 2 uA
-xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* gm/id 20, twenty times the diode's w/l for about 2 uA
+* short, because its gate area loads the 100 nA floor node during the supply ramp
+xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * switch, on while cal is high
-xkick_switch tail calb kick vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, because a standard device with its source near vdd - 0.2 V stays off at ss_cold
+* until the ramp is nearly over
+xkick_switch tail calb kick vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends vhold

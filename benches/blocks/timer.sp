@@ -4,8 +4,8 @@ timer block: period, loop delay, start-up and trip point
 .param icharge=4.5u
 vsupply vdd 0 {vdd}
 vlogic vddl 0 {vdd}
-ibiasa ib_cmpa 0 2u
-ibiasb ib_cmpb 0 2u
+ibiasa ib_cmpa 0 dc 2u pwl(0 2u 1 2u)
+ibiasb ib_cmpb 0 dc 2u pwl(0 2u 1 2u)
 
 * threshold from the taps
 vthreshold vths 0 0.5
@@ -143,6 +143,21 @@ if edge > 0
   echo "start_zero_ok = 1"
 else
   echo "start_zero_ok = 0"
+end
+
+* start-up on a 10 us supply ramp with late bias
+* the bias sinks stay off for 5 us and reach 2 uA at 8 us, as the bias cell does at ss_cold
+alter @vsupply[pwl] = [ 0 0 10u $&vsup ]
+alter @vlogic[pwl] = [ 0 0 10u $&vsup ]
+alter @ibiasa[pwl] = [ 0 0 5u 0 8u 2u ]
+alter @ibiasb[pwl] = [ 0 0 5u 0 8u 2u ]
+tran 0.2n 20u 0 1n uic
+let edge = -1
+meas tran edge when v(osc)=$&half cross=3 from=12u
+if edge > 0
+  echo "start_ramp_ok = 1"
+else
+  echo "start_ramp_ok = 0"
 end
 .endc
 .end
