@@ -7,7 +7,7 @@ whole circuit at tt with 316 kOhm on range 2
 
 .control
 save v(osc)
-tran 0.2n 4u
+tran 1n 4u
 wrdata demo.dat v(osc)
 .endc
 .end

@@ -7,7 +7,7 @@ whole circuit from calibration at 110 kOhm to 10 MOhm on range 3
 
 .control
 save v(osc) v(sensor)
-tran 0.5n 150u
+tran 3n 150u
 wrdata handover.dat v(osc)
 wrdata handover_pin.dat v(sensor)
 .endc

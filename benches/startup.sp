@@ -14,7 +14,7 @@ rreference vreference vref 1k
 .control
 * core current as the drop on the beta multiplier resistor
 save v(osc) v(xdut.xbias.vr)
-tran 0.5n 16.5u uic
+tran 0.4n 16.5u uic
 wrdata startup_zero.dat v(osc)
 wrdata startup_bias.dat v(xdut.xbias.vr)
 
@@ -22,14 +22,14 @@ wrdata startup_bias.dat v(xdut.xbias.vr)
 alterparam capstart=0.7
 reset
 save v(osc)
-tran 0.5n 16.5u uic
+tran 0.4n 16.5u uic
 wrdata startup_high.dat v(osc)
 
 * final period from the operating point at full supply, phase held
 alterparam capstart=0
 alterparam held=1
 reset
-tran 0.2n 3u
+tran 0.4n 3u
 wrdata startup_final.dat v(osc)
 .endc
 .end

@@ -15,6 +15,8 @@ TEST_OHMS = 110e3
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
 POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 SETTLED = 1e-3
+# largest timestep as a share of the period: a coarser step moved the frequency by 0.1%
+STEP_PERIODS = 1 / 600
 # four time constants of range 3's mirror gate line at 1 MOhm, which grows with R
 RANGE3_SETTLE_S = 4.4e-6
 
@@ -28,7 +30,7 @@ DECK = """trim bench run {name}
 .include {cells}
 .control
 save v(osc)
-tran 0.2n {stop}
+tran {step} {stop}
 wrdata {name}.dat v(osc)
 .endc
 .end
@@ -41,7 +43,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
-                                stop=f"{stop:.3e}"))
+                                step=f"{STEP_PERIODS / hertz:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)

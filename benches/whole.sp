@@ -7,26 +7,26 @@ whole circuit at trim code 16 on every range at its mid-decade resistor
 
 .control
 save v(osc)
-tran 0.2n 4u
+tran 1n 4u
 wrdata whole_range0.dat v(osc)
 
 alterparam range=1
 alterparam rsensor=31623
 reset
-tran 0.2n 4u
+tran 1n 4u
 wrdata whole_range1.dat v(osc)
 
 alterparam range=2
 alterparam rsensor=316230
 reset
-tran 0.2n 4u
+tran 1n 4u
 wrdata whole_range2.dat v(osc)
 
 * range 3 runs longer, because its mirror gate line settles over several periods
 alterparam range=3
 alterparam rsensor=3162300
 reset
-tran 0.2n 16u
+tran 1n 16u
 wrdata whole_range3.dat v(osc)
 .endc
 .end
