@@ -7,17 +7,17 @@ whole circuit at 3 MOhm on range 3 at 1.62, 1.8 and 1.98 V
 
 .control
 save v(osc)
-tran 1n 16u
+tran 1n 10u
 wrdata supply_1.62.dat v(osc)
 
 alterparam vsup=1.8
 reset
-tran 1n 16u
+tran 1n 10u
 wrdata supply_1.8.dat v(osc)
 
 alterparam vsup=1.98
 reset
-tran 1n 16u
+tran 1n 10u
 wrdata supply_1.98.dat v(osc)
 .endc
 .end

@@ -17,8 +17,8 @@ POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 SETTLED = 1e-3
 # largest timestep as a share of the period: a coarser step moved the frequency by 0.1%
 STEP_PERIODS = 1 / 600
-# four time constants of range 3's mirror gate line at 1 MOhm, which grows with R
-RANGE3_SETTLE_S = 4.4e-6
+# settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
+RANGE3_SETTLE_S = 0.8e-6
 
 DECK = """trim bench run {name}
 .include {header}

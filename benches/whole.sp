@@ -26,7 +26,7 @@ wrdata whole_range2.dat v(osc)
 alterparam range=3
 alterparam rsensor=3162300
 reset
-tran 1n 16u
+tran 1n 10u
 wrdata whole_range3.dat v(osc)
 .endc
 .end
