@@ -43,12 +43,13 @@ def demo(here, level):
 
 
 def supply(here, level):
-    frequencies = {}
-    for volts in ("1.62", "1.8", "1.98"):
-        frequencies[volts] = 1 / osc_period(here / f"supply_{volts}.dat", float(volts) / 2)
-        print(f"freq_mhz_{volts.replace('.', 'v')} = {frequencies[volts] / 1e6:.5f}")
-    spread = max(frequencies.values()) - min(frequencies.values())
-    print(f"shift_pct = {100 * spread / frequencies['1.8']:.4f}")
+    nominal = 1 / osc_period(here / "supply_corner.dat", level)
+    frequencies = [nominal]
+    print(f"freq_mhz_corner = {nominal / 1e6:.5f}")
+    for volts in ("1.62", "1.98"):
+        frequencies.append(1 / osc_period(here / f"supply_{volts}.dat", float(volts) / 2))
+        print(f"freq_mhz_{volts.replace('.', 'v')} = {frequencies[-1] / 1e6:.5f}")
+    print(f"shift_pct = {100 * (max(frequencies) - min(frequencies)) / nominal:.4f}")
 
 
 def startup(here, level):

@@ -1,5 +1,5 @@
-whole circuit at 3 MOhm on range 3 at 1.62, 1.8 and 1.98 V
-.param vsup=1.62 range=3 code=16 calon=0 rsensor=3e6 switchtime=1 later=0 latercal=0
+whole circuit at 3 MOhm on range 3 at the corner's supply and at both ends of the supply range
+.param vsup={vdd} range=3 code=16 calon=0 rsensor=3e6 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include held.inc
@@ -8,12 +8,12 @@ whole circuit at 3 MOhm on range 3 at 1.62, 1.8 and 1.98 V
 .control
 save v(osc)
 tran 1n 10u
-wrdata supply_1.62.dat v(osc)
+wrdata supply_corner.dat v(osc)
 
-alterparam vsup=1.8
+alterparam vsup=1.62
 reset
 tran 1n 10u
-wrdata supply_1.8.dat v(osc)
+wrdata supply_1.62.dat v(osc)
 
 alterparam vsup=1.98
 reset

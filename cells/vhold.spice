@@ -39,12 +39,14 @@ xsense_test testpin cal sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 xfloor_diode ib_floor ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gm/id 25, w/l a fiftieth of the diode for about 2 nA
 xfloor tail ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gm/id 20, twenty times the diode's w/l for about 2 uA
+* gm/id 20, fifteen times the diode's w/l for about 1.5 uA
 * short, because its gate area loads the 100 nA floor node during the supply ramp
-xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 * switch, on while cal is high
 * lvt, because a standard device with its source near vdd - 0.2 V stays off at ss_cold
-* until the ramp is nearly over
-xkick_switch tail calb kick vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* until the ramp is nearly over. Two long devices in series keep its leakage at ff_hot
+* out of the tail, where tens of nA would raise the OTA's gm at 10 megohm.
+xkick_switch1 between calb kick vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_switch2 tail calb between vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends vhold

@@ -39,6 +39,15 @@ V_r and V_th are taps of one resistor string on the reference, so the frequency 
 
 RESULTS
 
+## Documents
+
+| document | content |
+|---|---|
+| doc/datasheet.md | pins, ranges, operation, host timing and characteristics |
+| doc/design_review.rst | the review's failing cases, their fixes and the runs that cover them |
+| doc/failures/ | one note for each design failure met, with its cause and fix |
+| signoff/pending | every row and part of the specification that is not met or not built yet |
+
 ## Set-up
 
 The tools come with the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI (pytest, matplotlib, gdstk).
