@@ -15,8 +15,10 @@ TEST_OHMS = 110e3
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
 POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 SETTLED = 1e-3
-# largest timestep as a share of the period: a coarser step moved the frequency by 0.1%
+# largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
+# and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
 STEP_PERIODS = 1 / 600
+FAST_STEP_PERIODS = 1 / 1500
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 RANGE3_SETTLE_S = 0.8e-6
 
@@ -43,7 +45,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
-                                step=f"{STEP_PERIODS / hertz:.3e}", stop=f"{stop:.3e}"))
+                                step=f"{(FAST_STEP_PERIODS if hertz > 2e6 else STEP_PERIODS) / hertz:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
