@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With 40 dB of supply rejection the film voltage moves 0.9% of 400 mV between 1.62 V and 1.98 V, and the comparator trip point moves as much again. The supply budget summed to 1.5% against a limit of 1%.
      - At least 52 dB from vdd to the film voltage and to the trip point. The supply budget is 0.9%.
-     - supply bench (row supply_shift); vhold_block prints psrr_db, timer_block prints trip_shift_mv
+     - supply bench (row supply_shift, open at ff_hot with 1.43%); vhold_block prints psrr_db, timer_block prints trip_shift_mv
    * - R2
      - high
      - A native pass device with a fixed OTA load needs a gate near 40 mV at ff_hot on ranges 0 and 1, below the OTA's output floor, so the pin reads 8 to 22% high.
@@ -34,7 +34,7 @@ Findings on the plan
      - high
      - 60 uA of comparators give about 5 ns of delay at 4.5 mV/ns and 13.5 ns at 0.5 mV/ns, so every 10 R0 end reads 3.2% off.
      - Limited-swing first stage, 90 uA for both comparators, budget 2 ns and 5 ns.
-     - timer_block prints delay_fast_ns and delay_slow_ns; trim bench linearity_error_pct
+     - timer_block prints delay_fast_ns and delay_slow_ns (2.50 ns at ss_cold, over the 2 ns budget, and negative at tt and ff_hot because of an early trip); trim bench linearity_error_pct, met at every corner
    * - R5
      - medium
      - Code 16 gave 0.966 of nominal, so ss_cold needed codes near the top of the range and the function row read -17%.
@@ -107,9 +107,9 @@ Cases from a second reading
      - medium
      - When calibration ends and the host has selected range 3 at 10 MOhm, the 125-unit output's gate joins the diode's gate line from vdd and nearly stops the oscillator for tens of microseconds while done is already high.
      - The host waits a settling time after done, given in the datasheet and shown by a transistor transient from calibration to 10 MOhm on range 3.
-     - not yet built (handover bench); listed as open
+     - handover bench (make handover, not a row yet): 88 us at tt to within 0.5% of the settled period; the host wait is given in the datasheet, and the case stays listed as open until a row holds it
    * - C3
      - medium
      - On range 3 the gate line settles with a time constant of about three periods, so the first periods after release can differ from the settled value by several percent.
-     - Range 3 runs longer, and a reading is refused unless its last two periods agree within 0.1%.
+     - The mirror's cascode gate is driven harder and loaded less, so it settles in about 6 us at 40 nA. Range 3 runs longer, and a reading is refused unless the two halves of its last eight periods agree within 0.1%.
      - whole bench and trim bench linearity points (both refuse an unsettled reading)

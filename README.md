@@ -37,7 +37,45 @@ V_r and V_th are taps of one resistor string on the reference, so the frequency 
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/dialrange.toml` of the committed design, on the schematic (no extracted layout yet), with the transistor cells and estimated wire loads. A row is met when it holds at every corner that the limits name.
+
+| row | figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_typical | whole.error_pct | at most 20% | 0.50 | | | met |
+| function | whole.error_pct | at most 20% | 0.50 | 11.61 | 16.87 | met |
+| cal_frequency | trim.cal_error_pct | at most 2% | 0.28 | 0.59 | 0.50 | met |
+| linearity | trim.linearity_error_pct | at most 5% of reading | 1.34 | 1.83 | 0.95 | met |
+| supply_shift | supply.shift_pct | at most 1% | 0.48 | 0.45 | 1.43 | pending (ff_hot) |
+| startup | startup.period_error_pct | at most 2% | 0.05 | 0.11 | 0.07 | met |
+| bias_startup | startup.bias_settle_us | at most 12 us | 7.73 | 7.78 | 7.60 | met |
+| supply_current | current.idd_ua | at most 300 uA | 218.9 | | | met |
+| ota_offset | ota.offset_mv, sigma of 30 samples | at most 1 mV | 0.76 | | | met |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 49.6 | 54.7 | 46.0 | met |
+| overlap, overlap_mismatch | model.overlap_pct | at least 10% | | | | pending (model not built) |
+| calibration_time | model.cal_done_us | at most 80 us | | | | pending (model and logic not built) |
+| model_agreement | agree.error_pct | at most 1% | | | | pending (model not built) |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending (logic not built) |
+| logic_setup_slack, logic_hold_slack, logic_routed | flow | at least 0 ns, 0 | | | | pending (logic not built) |
+| resolution (stretch) | model.resolution_pct | at most 0.1% | | | | not measured |
+| trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | | | | not measured |
+
+The search picked code 17 at tt, 25 at ss_cold and 3 at ff_hot. The transfer curve and the linearity error of the tt run are plotted in doc/transfer_tt.png, made by tools/plot_transfer.py from that run's trim log.
+
+signoff/pending lists every open row and every part of the specification not built yet, so the verdict is SIGNOFF OPEN until they are done.
+
+### Bench times
+
+Wall time of each run during that whole sign-off run (8 benches at a time on 8 cores, one ngspice thread each), in seconds. The whole run took 9 min 41 s.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole | 53 | 49 | 63 |
+| trim | 551 | 535 | 579 |
+| supply | 72 | 72 | 77 |
+| startup | 165 | 160 | 181 |
+| current | 16 | | |
+| loop | 6 | 5 | 5 |
+| ota (30 samples) | about 1 each | | |
 
 ## Documents
 

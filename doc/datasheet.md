@@ -35,8 +35,27 @@ After calibration the host selects its range. The resistance follows from the fr
 
 A change of range or of pin moves the film voltage, the mirror's gate line and its cascode gate, and the frequency is wrong until they settle. After the change from calibration to 10 MOhm on range 3, the slowest case, the host must wait the settling time below before it opens a gate.
 
-HANDOVER
+| parameter | value |
+|---|---|
+| wait after a change from calibration to range 3 | 150 us |
+
+The handover bench (`make handover`, schematic, trim code 16, 150 us of transient) switches cal low and range 2 to range 3 at 0.5 us with 10 MOhm on the sensor pin, and measures when every later period stays within 0.5% of the settled one. It read 87.9 us at tt, 115.6 us at ss_cold and 92.6 us at ff_hot. For about 14 us after the change the oscillator nearly stops, because the 125-unit output's gate joins the diode's gate line from vdd. A wait after done is therefore part of the host's protocol. The case is not yet a row of the sign-off.
 
 ## Characteristics
 
-RESULTS
+The figures come from one sign-off run of the schematic (no extracted layout yet) at the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The README lists the same run row by row.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| frequency error before calibration | trim code 16, mid-decade of every range | 0.50% | 11.61% | 16.87% | 20% |
+| frequency error after calibration | 110 kOhm on range 2 | 0.28% | 0.59% | 0.50% | 2% |
+| trim code picked | | 17 | 25 | 3 | |
+| linearity error | decade ends and mid-decade of every range | 1.34% | 1.83% | 0.95% | 5% of reading |
+| supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.48% | 0.45% | 1.43% | 1% |
+| period error at 15 us | 10 us supply ramp, 110 kOhm | 0.05% | 0.11% | 0.07% | 2% |
+| bias settling | within 2%, from the ramp's start | 7.73 us | 7.78 us | 7.60 us | 12 us |
+| supply current | 1 kOhm on range 0, sensor included | 218.9 uA | | | 300 uA |
+| OTA offset, sigma | 10 MOhm on range 3, 30 samples | 0.76 mV | | | 1 mV |
+| film loop phase margin | worst of 17 points | 49.6 deg | 54.7 deg | 46.0 deg | 45 deg |
+
+The supply shift at ff_hot misses its limit. The comparator's trip point moves 5.8 mV over the supply there, and it is still open.
