@@ -88,7 +88,7 @@ Wall time of each run during that whole sign-off run (8 benches at a time on 8 c
 
 ## Set-up
 
-The tools come with the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI (pytest, matplotlib, gdstk).
+The tools come with the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI (pytest, and matplotlib for the plots).
 
 Run the whole circuit at tt with 316 kOhm on range 2 and print its frequency:
 
