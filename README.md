@@ -98,4 +98,4 @@ Pass the tests (the measurement code's unit tests):
 
     make test
 
-`bash .ci/run` installs the packages, builds the gm/ID tables, passes the tests and runs `signoff run signoff/dialrange.toml` whole, then prints the open items of signoff/pending.
+`bash .ci/run` installs the packages, builds the gm/ID tables, passes the tests and runs `signoff run signoff/dialrange.toml` whole, then prints the open items of signoff/pending. On a clean clone with an empty HOME it took 621 s on 8 cores and ended in SIGNOFF OPEN.
