@@ -107,7 +107,7 @@ Cases from a second reading
      - medium
      - When calibration ends and the host has selected range 3 at 10 MOhm, the 125-unit output's gate joins the diode's gate line from vdd and nearly stops the oscillator for tens of microseconds while done is already high.
      - The host waits a settling time after done, given in the datasheet and shown by a transistor transient from calibration to 10 MOhm on range 3.
-     - handover bench (make handover, not a row yet): 88 us at tt to within 0.5% of the settled period; the host wait is given in the datasheet, and the case stays listed as open until a row holds it
+     - handover bench (make handover, not a row yet): 88, 116 and 93 us at tt, ss_cold and ff_hot to within 0.5% of the settled period, schematic; the host wait is given in the datasheet, and the case stays listed as open until a row holds it
    * - C3
      - medium
      - On range 3 the gate line settles with a time constant of about three periods, so the first periods after release can differ from the settled value by several percent.
