@@ -122,9 +122,9 @@ def search(period_at, bits=5):
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
         period = period_at(trial)
-        ticks = None if timed_out(period) else count_ticks(period)
-        steps.append((trial, ticks))
-        if ticks is None or ticks > COMPARE_TICKS:
+        slow = timed_out(period)
+        steps.append((trial, None if slow else count_ticks(period)))
+        if slow or keeps_bit(period):
             code = trial
     return code, steps
 
