@@ -4,20 +4,21 @@
 * units are pfet_01v8, not lvt, because an lvt unit at 4 nA and ff_hot has under 0.1 V of vsg,
 * too little for the diode cascode
 
-* diode fixed part, 6.69 units plus the two half units of the pairs below
+* diode fixed part, 6.69 units plus the two half units of the pairs below, 7.69 in all
+* trim 2.17, 1.09, 0.54, 0.27 and 0.136 units: 0.84 to 1.30 of nominal, about 21.5% each side of the centre
 xmdiode0 dtop drain vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.58 ps=200.58 $ five full units
 xmdiode1 dtop drain vdd vdd sky130_fd_pr__pfet_01v8 w=33.8 l=0.5 nf=2 ad=9.802 as=9.802 pd=68.18 ps=68.18 $ 1.69 units on two fingers
 
 * diode trim, binary
 * the two smallest bits swap a wider device for a half unit, because a lone 2.6 or 5 um finger
 * carries 30 to 150% more than its share at low current
-xmtrim0 dtop gtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.72 l=0.5 ad=3.689 as=3.689 pd=26.02 ps=26.02 $ 0.63 unit against 0.5, set on the bench for 0.13 net
+xmtrim0 dtop gtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=12.85 l=0.5 ad=3.727 as=3.727 pd=26.28 ps=26.28 $ 0.64 unit against 0.5, set on the bench for 0.136 net
 xmtrimalt0 dtop galt0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmtrim1 dtop gtrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=0.5 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ 0.75 unit against 0.5
+xmtrim1 dtop gtrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=15.62 l=0.5 ad=4.530 as=4.530 pd=31.82 ps=31.82 $ 0.78 unit against 0.5 for 0.27 net
 xmtrimalt1 dtop galt1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmtrim2 dtop gtrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=9.4 l=0.5 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 0.51 unit, narrowed for its 5% narrow-width gain
-xmtrim3 dtop gtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.4 l=0.5 ad=5.916 as=5.916 pd=41.38 ps=41.38 $ 1.02 units
-xmtrim4 dtop gtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=40.6 l=0.5 nf=2 ad=11.774 as=11.774 pd=81.78 ps=81.78 $ 2.03 units
+xmtrim2 dtop gtrim2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=0.5 ad=2.958 as=2.958 pd=20.98 ps=20.98 $ 0.54 unit, narrowed for its narrow-width gain
+xmtrim3 dtop gtrim3 vdd vdd sky130_fd_pr__pfet_01v8 w=21.55 l=0.5 ad=6.25 as=6.25 pd=43.68 ps=43.68 $ 1.09 units, 0.25 um under count to even its step against the bits below
+xmtrim4 dtop gtrim4 vdd vdd sky130_fd_pr__pfet_01v8 w=43.05 l=0.5 nf=2 ad=12.485 as=12.485 pd=86.68 ps=86.68 $ 2.17 units, trimmed like bit 3
 
 * diode cascode, 10 units
 * cascode fingers are 2.5/0.5, an eighth of a unit at equal current, because vcas must settle

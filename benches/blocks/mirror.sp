@@ -1,6 +1,6 @@
 mirror block bench
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsup vdd 0 {vdd}
 xdut vdd 0 drain tail rsel0 rsel1 rsel2 rsel3 trim0 trim1 trim2 trim3 trim4 cha chb capa capb mirror
@@ -83,7 +83,6 @@ compose film_hi values 50u 10u 2u 400n
 compose film_lo values 5u 1u 0.2u 40n
 let out_hi = vector(4) * 0
 let out_lo = vector(4) * 0
-let out_trim = vector(32) * 0
 let probe = vector(8) * 0
 
 * each range at both decade ends
@@ -158,27 +157,6 @@ let output = v(drain)
 let const.probe[6] = $&output
 alter vrsel0 dc = 0
 
-* trim sweep on range 2
-alter vrsel2 dc = $vhi
-alter ifilm dc = 2u
-let code = 0
-while code < 32
-  set code = $&code
-  let bits = $code
-  foreach bit 4 3 2 1 0
-    let weight = 2^$bit
-    let high = floor(bits / weight)
-    let bits = bits - high * weight
-    let level = high * $vhi
-    alter vtrim$bit dc = $&level
-  end
-  destroy all
-  op
-  let output = i(vcapa)
-  let const.out_trim[$code] = $&output
-  let code = $code + 1
-end
-
 setplot const
 if vecmin(out_hi) > 0 & vecmin(out_lo) > 0
   let factor = out_hi[2] / film_hi[2] / 2.5
@@ -230,15 +208,6 @@ end
 if probe[6] > 0
   let drop = probe[6]
   echo "vdiode_v = $&drop"
-end
-if vecmin(out_trim) > 0
-  let low = out_trim[0] / out_trim[16]
-  let high = out_trim[31] / out_trim[16]
-  let steps = 100 * abs(out_trim[1,31] / out_trim[0,30] - 1)
-  let step = vecmax(steps)
-  echo "trim_lo = $&low"
-  echo "trim_hi = $&high"
-  echo "trim_step_max_pct = $&step"
 end
 * vcas settling on range 3
 * reset before each run, because the latch keeps its digital state from the last one

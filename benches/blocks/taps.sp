@@ -1,5 +1,5 @@
 taps block: tap voltages and ratios on each range
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vsupply vdd 0 {vdd}
 vreference vsrc 0 {vref}

@@ -1,5 +1,5 @@
 timer block: period, loop delay, start-up and trip point
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param icharge=4.5u
 vsupply vdd 0 {vdd}

@@ -1,5 +1,5 @@
 vhold block testbench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param ramp=0 calhigh=0 vr=0.2 rfilm=110k dstep=0
 
