@@ -36,6 +36,11 @@ xmirror vdd 0 drain tail rsel0 rsel1 rsel2 rsel3 trim_low trim_low trim_low trim
 vcapa capa 0 0.25
 vcapb capb 0 0
 
+* the top cell's wire loads on the film loop's nets
+cw_drain drain 0 15f
+cw_tail tail 0 15f
+cw_vset vset 0 20f
+
 * pins
 rsensor sensor 0 {rfilm}
 csensor sensor 0 5p
@@ -43,7 +48,7 @@ rtest testpin 0 110k
 ctest testpin 0 5p
 
 .control
-save v(sensor) v(testpin) v(vset_hold)
+save v(sensor) v(testpin) v(vset_hold) v(vset)
 
 compose ranges values 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 2
 compose films values 830 1k 10k 12.5k 8.3k 10k 100k 125k 83k 100k 1meg 1.25meg 830k 1meg 10meg 12.5meg 110k
@@ -52,11 +57,12 @@ let point = 0
 let found = 0
 let worst = 1000
 let worst_unity = 0
+let worst_vset = -1000
 let level = 0
 let film = 0
 let cal_level = 0
 
-foreach label pm_r0_083 pm_r0_1 pm_r0_10 pm_r0_125 pm_r1_083 pm_r1_1 pm_r1_10 pm_r1_125 pm_r2_083 pm_r2_1 pm_r2_10 pm_r2_125 pm_r3_083 pm_r3_1 pm_r3_10 pm_r3_125 pm_cal_110k
+foreach label r0_083 r0_1 r0_10 r0_125 r1_083 r1_1 r1_10 r1_125 r2_083 r2_1 r2_10 r2_125 r3_083 r3_1 r3_10 r3_125 cal_110k
   let level = ranges[point]
   let film = films[point]
   let cal_level = cals[point]
@@ -81,13 +87,39 @@ foreach label pm_r0_083 pm_r0_1 pm_r0_10 pm_r0_125 pm_r1_083 pm_r1_1 pm_r1_10 pm
   if unity > 0
     meas ac phase find open_phase at=unity
     let margin = 180 + phase
-    echo "$label = $&margin"
-    let found = found + 1
+
+    * The tail couples into vset through the input pair's gate, and that path closes a second
+    * loop through the break, around the string's impedance. Its return ratio with the film
+    * loop closed is -v(vset)/v(vset_hold). Where it reaches unity its margin counts as well.
+    let second = -v(vset)/v(vset_hold)
+    let second_magnitude = abs(second)
+    let second_phase = 180/pi*cph(second)
+    let second_db = 20*log10(vecmax(second_magnitude))
+    echo "vset_loop_db_$label = $&second_db"
+    if second_db > worst_vset
+      let worst_vset = second_db
+    end
+    if second_db > 0
+      let margin = -1000
+      let second_unity = -1
+      meas ac second_unity when second_magnitude=1 cross=1
+      if second_unity > 0
+        meas ac second_at find second_phase at=second_unity
+        let second_margin = 180 - abs(second_at - 360*floor((second_at + 180)/360))
+        echo "pm_vset_$label = $&second_margin"
+        let margin = min(180 + phase, second_margin)
+      end
+    end
+    echo "pm_$label = $&margin"
+    if margin > -1000
+      let found = found + 1
+    end
     if margin < worst
       let worst = margin
       let worst_unity = unity
     end
   end
+
   let point = point + 1
 end
 
@@ -95,6 +127,7 @@ if found = 17
   let unity_mhz = worst_unity/1e6
   echo "phase_margin_deg = $&worst"
   echo "unity_mhz = $&unity_mhz"
+  echo "vset_loop_db = $&worst_vset"
 end
 .endc
 

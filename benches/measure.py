@@ -5,7 +5,7 @@ from pathlib import Path
 CLOCK_HZ = 50e6
 COUNTED_CYCLES = 32
 SKIPPED_CYCLES = 2
-COMPARE_TICKS = 349
+COMPARE_TICKS = 352
 TIMEOUT_TICKS = 1023
 CAL_HZ = 4.545e6
 
@@ -102,8 +102,8 @@ def count_ticks(period, clock_hz=CLOCK_HZ, cycles=COUNTED_CYCLES):
 
 
 def keeps_bit(period):
-    """The search keeps a trial bit when the oscillator is still at or below the compare point."""
-    return count_ticks(period) > COMPARE_TICKS
+    """The search keeps a trial bit when the oscillator is at or below the compare point."""
+    return count_ticks(period) >= COMPARE_TICKS
 
 
 def timed_out(period, clock_hz=CLOCK_HZ):
@@ -115,18 +115,42 @@ def search(period_at, bits=5):
     """Successive approximation of the trim code, MSB first, as the calibration logic does it.
 
     period_at(code) returns the oscillator period at that code, or None when it did not
-    oscillate. A step that times out counts as slow. Returns (code, steps) with one
-    (code, ticks) per step, ticks None for a timeout.
+    oscillate. A step that times out counts as slow and sets err. After the last bit the
+    kept code c and c + 1 (the last rejected trial) have both been counted, and the count
+    nearer the compare point wins, the lower code on a tie. A search that ends at code 0
+    counts code 0 once more. A target more than half an end step beyond code 0 or code 31
+    also sets err. Returns (code, steps, err) with one (code, ticks) per step, ticks None
+    for a timeout.
     """
-    code, steps = 0, []
+    top = (1 << bits) - 1
+    code, steps, counts, err = 0, [], {}, False
+
+    def count(trial):
+        nonlocal err
+        period = period_at(trial)
+        ticks = None if timed_out(period) else count_ticks(period)
+        err = err or ticks is None
+        steps.append((trial, ticks))
+        counts[trial] = ticks
+        return ticks
+
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        period = period_at(trial)
-        slow = timed_out(period)
-        steps.append((trial, None if slow else count_ticks(period)))
-        if slow or keeps_bit(period):
+        ticks = count(trial)
+        if ticks is None or ticks >= COMPARE_TICKS:
             code = trial
-    return code, steps
+    if code == 0:
+        count(0)
+
+    if code < top and counts[code] is not None and counts[code + 1] is not None:
+        if abs(counts[code + 1] - COMPARE_TICKS) < abs(counts[code] - COMPARE_TICKS):
+            code += 1
+    if code in (0, top) and counts[code] is not None:
+        neighbour = counts.get(1 if code == 0 else top - 1)
+        if neighbour is not None and abs(counts[code] - COMPARE_TICKS) > abs(neighbour - counts[code]) / 2:
+            beyond = counts[code] < COMPARE_TICKS if code == 0 else counts[code] > COMPARE_TICKS
+            err = err or beyond
+    return code, steps, err
 
 
 def settle_time(times, values, tolerance, final=None):

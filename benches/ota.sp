@@ -1,7 +1,8 @@
-ota offset at the lowest tail
+ota offset at both ends of the tail
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param range=3 rfilm=10meg calhigh=0
+* range 0 at 1 kOhm carries the highest tail, range 3 at 10 MOhm the lowest
+.param range=3 rfilm={range==0 ? 1k : 10meg} calhigh=0
 
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
@@ -34,6 +35,11 @@ xtrim_low trim_low_in 0 0 vdd vdd trim_low sky130_fd_sc_hd__buf_2
 xmirror vdd 0 drain tail rsel0 rsel1 rsel2 rsel3 trim_low trim_low trim_low trim_low trim_high trim_high trim_low capa capb mirror
 vcapa capa 0 0.25
 vcapb capb 0 0
+
+* the top cell's wire loads on the film loop's nets
+cw_drain drain 0 15f
+cw_tail tail 0 15f
+cw_vset vset 0 20f
 
 * pins
 rsensor sensor 0 {rfilm}

@@ -1,5 +1,5 @@
 whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
-.param vsup={vdd} range=2 code=16 calon=1 rsensor=1meg capstart=0 held=0 switchtime=1 later=0 latercal=0
+.param vsup={vdd} range=2 code=16 calon=1 rsensor=1meg capstart=0 held=0 preset=0 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
 .include fixture.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -9,7 +9,7 @@ vdig vdig 0 pwl(0 {held*vsup} 10u {vsup})
 vreference vreference 0 pwl(0 {held*vref} 10u {vref})
 rreference vreference vref 1k
 
-.ic v(xdut.capa)={capstart} v(xdut.capb)={capstart} v(xdut.xtimer.q)={held*vsup} v(xdut.xtimer.qb)=0
+.ic v(xdut.capa)={capstart} v(xdut.capb)={capstart} v(xdut.xtimer.q)={preset*vsup} v(xdut.xtimer.qb)=0
 
 .control
 * core current as the drop on the beta multiplier resistor
@@ -18,8 +18,10 @@ tran 0.4n 16.5u uic
 wrdata startup_zero.dat v(osc)
 wrdata startup_bias.dat v(xdut.xbias.vr)
 
-* both capacitors above the threshold at the start
+* supply up and both capacitors above the threshold, latch unset
+* both comparators then assert at once as soon as the bias runs
 alterparam capstart=0.7
+alterparam held=1
 reset
 save v(osc)
 tran 0.4n 16.5u uic
@@ -27,7 +29,7 @@ wrdata startup_high.dat v(osc)
 
 * final period from the operating point at full supply, phase held
 alterparam capstart=0
-alterparam held=1
+alterparam preset=1
 reset
 tran 0.4n 3u
 wrdata startup_final.dat v(osc)

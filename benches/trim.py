@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search at 110 kOhm, then the linearity points at the picked code."""
+"""Trim search at 110 kOhm, then the linearity points and band ends at the picked code."""
 import os
 import subprocess
 import sys
@@ -14,6 +14,9 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 TEST_OHMS = 110e3
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
 POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
+# readings are valid from 6 MHz down to 0.4 MHz
+BAND_ENDS = {"top": 5 / 6, "bottom": 12.5}
+TOP_CODE = 31
 SETTLED = 1e-3
 # largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
 # and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
@@ -67,10 +70,13 @@ def main():
         found[code] = simulate(folder, f"search_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
         return found[code]
 
-    code, steps = search(period_at)
+    code, steps, err = search(period_at)
     for trial, ticks in steps:
         print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")
     print(f"code = {code}")
+    print(f"code_from_bottom = {code}")
+    print(f"code_from_top = {TOP_CODE - code}")
+    print(f"search_err = {int(err)}")
 
     period = found[code] if code in found else simulate(folder, f"cal_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
     if period is None:
@@ -79,18 +85,23 @@ def main():
     print(f"cal_freq_mhz = {calibrated / 1e6:.5f}")
     print(f"cal_error_pct = {abs(error_pct(calibrated, CAL_HZ)):.3f}")
 
+    print(f"linearity_error_pct = {abs(worst(readings(folder, code, calibrated, POINTS, 'lin'))):.3f}")
+    print(f"band_error_pct = {abs(worst(readings(folder, code, calibrated, BAND_ENDS, 'band'))):.3f}")
+
+
+def readings(folder, code, calibrated, points, prefix):
+    """Errors against the 1/R line through the calibration point, at each point of every range."""
     errors = []
     for range_, start in enumerate(DECADE_START):
-        for label, multiple in POINTS.items():
+        for label, multiple in points.items():
             ohms = start * multiple
             line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
-            period = simulate(folder, f"lin_r{range_}_{label}", range_, code, 0, f"{ohms:.6g}", line)
+            period = simulate(folder, f"{prefix}_r{range_}_{label}", range_, code, 0, f"{ohms:.6g}", line)
             if period is None:
                 raise MeasureError(f"no oscillation at {ohms:.6g} Ohm on range {range_}")
-            measured = 1 / period
-            errors.append(error_pct(measured, line))
-            print(f"lin_err_pct_r{range_}_{label} = {errors[-1]:.3f}")
-    print(f"linearity_error_pct = {abs(worst(errors)):.3f}")
+            errors.append(error_pct(1 / period, line))
+            print(f"{prefix}_err_pct_r{range_}_{label} = {errors[-1]:.3f}")
+    return errors
 
 
 if __name__ == "__main__":

@@ -45,4 +45,10 @@ xb1 nb vn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.
 * gm/id 18, cascode at the density of xm6
 xb2 ib_cmpb vc nb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* wire loads, 0.1 fF/um
+cw_vn vn vss 6f $ 60 um gate line across the core, start-up and sinks
+cw_vp vp vss 4f $ 40 um across the pmos mirror
+cw_vc vc vss 6f $ 60 um cascode gate line to the three sinks
+cw_su su vss 2f $ 20 um
+
 .ends bias

@@ -41,4 +41,10 @@ xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * behind it that path made the film loop ring up at 3 MHz on range 0.
 xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
+* wire loads, 0.1 fF/um, from each tap to its select switch
+cw_t1 t1 vss 3f $ 30 um
+cw_t2 t2 vss 3f $ 30 um
+cw_t4 t4 vss 3f $ 30 um
+cw_t8 t8 vss 3f $ 30 um
+
 .ends taps

@@ -78,29 +78,68 @@ def test_worst_in_both_orders():
 def test_count_at_calibration_point():
     assert measure.count_ticks(1 / 4.545e6) == 352
     assert measure.count_ticks(2 / 4.545e6) == 704
+    assert measure.keeps_bit(1 / 4.545e6)
     assert measure.keeps_bit(1 / 4.5e6)
+    assert not measure.keeps_bit(1 / 4.56e6)
     assert not measure.keeps_bit(1 / 4.6e6)
 
 
-def test_search_finds_nearest_code():
-    def period_at(code):
-        return 1 / (3.6e6 * (1 + 0.015 * code))
+def linear_part(offset_pct, step_pct=1.2):
+    return lambda code: 1 / (4.545e6 * (1 + (offset_pct + step_pct * code) / 100))
 
-    code, steps = measure.search(period_at)
+
+def test_search_finds_nearest_code():
+    period_at = linear_part(-20.3)
+    code, steps, err = measure.search(period_at)
     best = min(range(32), key=lambda trial: abs(1 / period_at(trial) - 4.545e6))
-    assert abs(code - best) <= 1
+    assert code == best and not err
     assert [trial for trial, _ in steps][0] == 16
     assert len(steps) == 5
 
 
+def test_final_choice_takes_the_nearer_count():
+    # a 3% step between codes 15 and 16, with 15 at -2.06% and 16 at +0.88%
+    def period_at(code):
+        error = 0.88 + 1.2 * (code - 16) if code >= 16 else -2.06 + 1.2 * (code - 15)
+        return 1 / (4.545e6 * (1 + error / 100))
+
+    code, steps, err = measure.search(period_at)
+    assert code == 16 and not err
+    assert [trial for trial, _ in steps] == [16, 8, 12, 14, 15]
+
+
+def test_final_choice_keeps_the_lower_code_when_it_is_nearer():
+    # the same step turned round: 15 at -0.88%, 16 at +2.06%
+    def period_at(code):
+        error = 2.06 + 1.2 * (code - 16) if code >= 16 else -0.88 + 1.2 * (code - 15)
+        return 1 / (4.545e6 * (1 + error / 100))
+
+    assert measure.search(period_at)[0] == 15
+
+
+def test_code_zero_counted_again():
+    code, steps, err = measure.search(linear_part(0.4))
+    assert code == 0 and not err
+    assert [trial for trial, _ in steps] == [16, 8, 4, 2, 1, 0]
+
+
+def test_target_beyond_either_end_sets_err():
+    fast = measure.search(linear_part(10))
+    assert fast[0] == 0 and fast[2]
+    slow = measure.search(linear_part(-60))
+    assert slow[0] == 31 and slow[2]
+    inside = measure.search(linear_part(-37.4))
+    assert inside[0] == 31 and not inside[2]
+
+
 def test_search_counts_timeout_as_slow():
-    code, steps = measure.search(lambda code: None)
-    assert code == 31
+    code, steps, err = measure.search(lambda code: None)
+    assert code == 31 and err
     assert all(ticks is None for _, ticks in steps)
-    fast = measure.search(lambda code: 1 / 20e6)[0]
-    assert fast == 0
+    fast = measure.search(lambda code: 1 / 20e6)
+    assert fast[0] == 0 and fast[2]
     slow = measure.search(lambda code: 1 / 1.5e6)
-    assert slow[0] == 31 and slow[1][0][1] is None
+    assert slow[0] == 31 and slow[1][0][1] is None and slow[2]
     assert not measure.timed_out(1 / 1.7e6) and measure.timed_out(1 / 1.6e6)
 
 

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Merges the parallel fingers of an extracted subcircuit into one device a group.
+
+Magic writes one device a finger, so the drawn mirror's 600 fingers and dummies slowed
+every top-level transient about threefold. Fingers with the same terminals, model, length
+and finger width are written as one device with nf fingers (at most 100 um a device, where
+the kit's model bins stop), shorted dummies are dropped, and parallel capacitors between
+the same two nets are summed. A net that only capacitors touch (a floating dummy's diffusion
+or poly) is replaced by the equivalent capacitors between its neighbours, which is exact for
+a node that carries no other current.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+KIT_WIDTH_UM = 100.0
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def parameters(words, number):
+    values = {}
+    for word in words:
+        if "=" not in word:
+            raise NetlistError(f"line {number}: '{word}' is not a parameter")
+        name, value = word.split("=", 1)
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise NetlistError(f"line {number}: '{word}' is not a number") from None
+    for name in ("w", "l", "ad", "as", "pd", "ps"):
+        if name not in values:
+            raise NetlistError(f"line {number}: no {name}")
+    return values
+
+
+def merge(text, cell):
+    """The netlist with the subcircuit `cell` merged, and the counts before and after."""
+    lines, devices, capacitors, header = [], {}, {}, []
+    inside, seen, before = False, False, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+            header = words[2:]
+        if not inside:
+            lines.append(line)
+            continue
+
+        if words and words[0][0] in "Xx" and not line.startswith(".subckt"):
+            if len(words) < 7:
+                raise NetlistError(f"line {number}: a device needs four nets, a model and its sizes")
+            drain, gate, source, body, model = words[1:6]
+            sizes = parameters(words[6:], number)
+            before += 1
+            if drain == gate == source == body:
+                continue
+            drain, source = sorted((drain, source))
+            key = (drain, gate, source, body, model, sizes["l"], sizes["w"])
+            group = devices.setdefault(key, {"fingers": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+            group["fingers"] += 1
+            for name in ("ad", "as", "pd", "ps"):
+                group[name] += sizes[name]
+        elif words and words[0][0] in "Cc":
+            if len(words) != 4:
+                raise NetlistError(f"line {number}: a capacitor needs two nets and a value")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise NetlistError(f"line {number}: '{words[3]}' is not a capacitance") from None
+            pair = tuple(sorted(words[1:3]))
+            capacitors[pair] = capacitors.get(pair, 0.0) + value
+        elif words and words[0].lower() == ".ends":
+            kept = {net for key in devices for net in key[:4]} | set(header)
+            capacitors = without_floating_nets(capacitors, kept)
+            lines.extend(device_lines(devices))
+            lines.extend(f"Cw{index} {first} {second} {value:.6g}"
+                         for index, ((first, second), value) in enumerate(capacitors.items()))
+            lines.append(line)
+            inside = False
+        else:
+            lines.append(line)
+    if not seen:
+        raise NetlistError(f"no subcircuit {cell}")
+    if inside:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    after = sum(1 for line in lines if line.startswith("X") and " nf=" in line)
+    return "\n".join(lines) + "\n", before, after
+
+
+def without_floating_nets(capacitors, kept):
+    """Star-mesh reduction of every net that is not in `kept`: C_ij = C_i C_j / sum of its C."""
+    capacitors = dict(capacitors)
+    floating = {net for pair in capacitors for net in pair} - kept
+    for net in sorted(floating):
+        star = {}
+        for pair in [pair for pair in capacitors if net in pair]:
+            other = pair[0] if pair[1] == net else pair[1]
+            value = capacitors.pop(pair)
+            if other != net:
+                star[other] = star.get(other, 0.0) + value
+        total = sum(star.values())
+        others = sorted(star)
+        for index, first in enumerate(others):
+            for second in others[index + 1:]:
+                pair = (first, second)
+                capacitors[pair] = capacitors.get(pair, 0.0) + star[first] * star[second] / total
+    return capacitors
+
+
+def device_lines(devices):
+    index = 0
+    for (drain, gate, source, body, model, length, width), group in devices.items():
+        most = max(1, int(KIT_WIDTH_UM / width + 1e-9))
+        parts = -(-group["fingers"] // most)
+        for part in range(parts):
+            fingers = group["fingers"] // parts + (1 if part < group["fingers"] % parts else 0)
+            share = fingers / group["fingers"]
+            yield (f"X{index} {drain} {gate} {source} {body} {model} w={width * fingers:.6g} l={length:.6g} "
+                   f"nf={fingers} ad={group['ad'] * share:.6g} as={group['as'] * share:.6g} "
+                   f"pd={group['pd'] * share:.6g} ps={group['ps'] * share:.6g}")
+            index += 1
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    parser.add_argument("--cell", default="mirror")
+    arguments = parser.parse_args()
+    if not arguments.extracted.is_file():
+        sys.exit(f"merge_fingers: {arguments.extracted} is missing")
+    try:
+        text, before, after = merge(arguments.extracted.read_text(), arguments.cell)
+    except NetlistError as error:
+        sys.exit(f"merge_fingers: {arguments.extracted}: {error}")
+    arguments.merged.write_text("* generated by tools/merge_fingers.py from " + arguments.extracted.name + "\n" + text)
+    print(f"{arguments.cell}: {before} extracted devices written as {after}")
+
+
+if __name__ == "__main__":
+    main()
