@@ -6,21 +6,21 @@ whole circuit with a shorted and an open sensor pin
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .control
-save v(osc) i(vdd)
-let half = v(vdd)[0]/2
+save v(osc) v(vdd) i(vdd)
 
 * shorted pin, 1 Ohm, on range 0 and range 3
 foreach short_range 0 3
   alterparam range = $short_range
   reset
-  tran 0.02n 1.5u
+  tran 0.05n 1u
+  let half = v(vdd)[0]/2
   let first_edge = -1
   let last_edge = -1
-  meas tran first_edge when v(osc)=$&half rise=5 from=0.5u
-  meas tran last_edge when v(osc)=$&half rise=25 from=0.5u
+  meas tran first_edge when v(osc)=$&half rise=2 from=0.2u
+  meas tran last_edge when v(osc)=$&half rise=6 from=0.2u
   if last_edge > first_edge
     if first_edge > 0
-      let short_mhz = 20 / (last_edge - first_edge) / 1e6
+      let short_mhz = 4 / (last_edge - first_edge) / 1e6
       meas tran short_idd avg i(vdd) from=$&first_edge to=$&last_edge
       let short_ma = -short_idd * 1e3
       echo "short_mhz_r$short_range = $&short_mhz"
@@ -33,7 +33,8 @@ end
 alterparam range = 3
 alterparam rsensor = 1e12
 reset
-tran 2n 6u
+tran 2n 4u
+let half = v(vdd)[0]/2
 let crossings = 0
 let level = v(osc)
 let count = length(level)

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -17,6 +18,8 @@ POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 # readings are valid from 6 MHz down to 0.4 MHz
 BAND_ENDS = {"top": 5 / 6, "bottom": 12.5}
 TOP_CODE = 31
+# the points after the search are independent runs, each with its own deck and data file
+WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 SETTLED = 1e-3
 # largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
 # and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
@@ -91,16 +94,26 @@ def main():
 
 def readings(folder, code, calibrated, points, prefix):
     """Errors against the 1/R line through the calibration point, at each point of every range."""
-    errors = []
+    cases = []
     for range_, start in enumerate(DECADE_START):
         for label, multiple in points.items():
             ohms = start * multiple
             line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
-            period = simulate(folder, f"{prefix}_r{range_}_{label}", range_, code, 0, f"{ohms:.6g}", line)
-            if period is None:
-                raise MeasureError(f"no oscillation at {ohms:.6g} Ohm on range {range_}")
-            errors.append(error_pct(1 / period, line))
-            print(f"{prefix}_err_pct_r{range_}_{label} = {errors[-1]:.3f}")
+            cases.append((f"{prefix}_r{range_}_{label}", range_, ohms, line))
+
+    def run(case):
+        name, range_, ohms, line = case
+        return simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(run, cases))
+
+    errors = []
+    for (name, range_, ohms, line), period in zip(cases, found):
+        if period is None:
+            raise MeasureError(f"no oscillation at {ohms:.6g} Ohm on range {range_}")
+        errors.append(error_pct(1 / period, line))
+        print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
     return errors
 
 

@@ -113,3 +113,78 @@ Cases from a second reading
      - On range 3 the gate line settles with a time constant of about three periods, so the first periods after release can differ from the settled value by several percent.
      - The mirror's cascode gate is driven harder and loaded less, so it settles in about 6 us at 40 nA. Range 3 runs longer, and a reading is refused unless the two halves of its last eight periods agree within 0.1%.
      - whole bench and trim bench linearity points (both refuse an unsettled reading)
+
+Findings on the first circuit
+-----------------------------
+
+The first whole circuit was read as at a design review, with private simulations of the range gains under mismatch, the trim ends and the timer's waveforms. The plan was then changed, and a reading of the changed plan added R24 to R26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - medium
+     - No schematic carried wire loads, so the mirror's gate line, the steering node and the comparator inputs were simulated bare.
+     - Wire-load capacitors beside the nets, each with the length assumed, at 0.1 fF/um. The nets between blocks carry theirs in the top cell. The drawn mirror has none in its schematic, because its extraction carries its own.
+     - every row of the sign-off run, rerun with the loads and the extracted mirror
+   * - R16
+     - high
+     - SUPPLY_R16
+     - The comparator has gain ahead of the latch and positive feedback, so the latch's logic threshold no longer moves the trip point and no ramp leaves a partial swing.
+     - TIMER_R16
+   * - R17
+     - medium
+     - The trim spanned 19.9% about its centre, and ff_hot picked code 3, too near the end for range-2 mismatch.
+     - Trim weights of 2.17, 1.09, 0.54, 0.27 and 0.136 units on a fixed 7.69 (R24).
+     - mirror configuration, row trim_span on the extraction; trim bench prints code_from_bottom and code_from_top at every corner
+   * - R18
+     - high
+     - Range 0's gain against range 2 has a sigma near 2.8% under mismatch, so a few percent of parts would read beyond 5% on range 0, and no row sees it.
+     - GAINS_R18
+     - GAINS_RUN_R18
+   * - R19
+     - medium
+     - The OTA offset sigma is larger at its highest tail (range 0) than at its lowest, so the bench looked at the better end.
+     - The ota bench runs at both ends of the tail.
+     - ota bench, row ota_offset at range 0 and range 3
+   * - R20
+     - medium
+     - The loop bench broke the film loop in series between vset and the OTA input, which hid the loop from the OTA tail through vset that rang at 3 MHz on range 0.
+     - The loop bench also takes the return ratio of the loop through vset, -v(vset)/v(vset_hold) with the film loop closed, and where it reaches unity its margin enters phase_margin_deg. It prints vset_loop_db, the largest return ratio of that loop.
+     - loop bench. A copy of the project with the vset capacitor removed read 24.0, 27.4 and 16.4 degrees at tt, ss_cold and ff_hot (schematic, loop bench through signoff sim), where the circuit reads 49.7 degrees at tt. A transient of the whole circuit at 1 kOhm on range 0 at tt without that capacitor swung the pin from 1 mV to 208 mV. The planted fault taps_vset_decoupling_dropped keeps the case in every sign-off run.
+   * - R21
+     - low
+     - The startup bench's case with both capacitors above threshold started with the supply off, so the comparators were off and S = R = 1 was never exercised in the whole circuit.
+     - That case starts with the supply up, both capacitors at 0.7 V and the latch unset.
+     - startup bench, period_error_pct_high
+   * - R22
+     - low
+     - After calibration, range 3 at 10 MOhm nearly stops for about 14 us and settles to 0.5% only after 88 to 116 us.
+     - A host wait of 150 us after done and after every range change, given in the datasheet's host protocol. No row of the specification holds it.
+     - make handover (recorded on the first circuit's schematic, 87.9, 115.6 and 92.6 us), datasheet
+   * - R23
+     - low
+     - A shorted sensor pin runs the timer far above 6 MHz with about 1.9 mA, and an open pin stops osc.
+     - The datasheet tells the host to read over 6 MHz or no edge as out of range.
+     - pins bench at tt (70.6 and 162.7 MHz with 1.87 mA shorted, no edge open), datasheet
+   * - R24
+     - high
+     - With the first weights, a fixed diode part that keeps four steps of margin at ff_hot leaves a span of 19.3%, and one that meets 20% leaves ff_hot at code 1.
+     - Weights of 2.17, 1.09, 0.54, 0.27 and 0.136 units on a fixed 7.69, with the widths of bits 2 to 4 set on the mirror bench so that every step lies between 1.1% and 1.8%.
+     - MIRROR_R24
+   * - R25
+     - medium
+     - A part whose mid-scale step is 3% keeps code 15 at -2.06% where code 16 reads +0.88%, which fails the 2% limit.
+     - After the last bit the search chooses between the final code and the next one up by the count nearer 352, and counts code 0 again where it ends there.
+     - unit tests of the search (a 3% step in both orders, code 0, both ends); trim bench; make mismatch (MISMATCH_R25). The logic's half waits for the logic.
+   * - R26
+     - medium
+     - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.
+     - The comparator is designed and tested from 0.35 to 6.5 mV/ns, and the trim bench prints the band ends.
+     - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns; trim bench band_error_pct (BAND_R26)

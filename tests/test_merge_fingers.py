@@ -22,8 +22,8 @@ def test_parallel_fingers_become_one_device():
                                                    f"X2 a g vdd vdd {FINGER}"), "mirror")
     [device] = devices(text)
     assert (before, after) == (3, 1)
-    assert "w=60" in device and "nf=3" in device and "l=0.5" in device
-    assert "ad=20.4" in device and "pd=122.04" in device
+    assert "w=20" in device and "m=3" in device and "mult=3" in device and "l=0.5" in device
+    assert "ad=6.8" in device and "pd=40.68" in device
 
 
 def test_other_gate_stays_apart_and_dummies_go():
@@ -33,10 +33,11 @@ def test_other_gate_stays_apart_and_dummies_go():
     assert sorted(device[1] for device in devices(text)) == ["a", "b"]
 
 
-def test_wide_groups_split_at_the_model_bins():
-    text, _, after = merge_fingers.merge(cell(*(f"X{index} a g vdd vdd {FINGER}" for index in range(12))), "mirror")
-    assert after == 3
-    assert sorted(device[6] for device in devices(text)) == ["w=80", "w=80", "w=80"]
+def test_unequal_fingers_share_their_diffusion():
+    edge = "sky130_fd_pr__pfet_01v8 ad=10 pd=50 as=10 ps=50 w=20 l=0.5"
+    text, _, after = merge_fingers.merge(cell(f"X0 a g vdd vdd {FINGER}", f"X1 a g vdd vdd {edge}"), "mirror")
+    [device] = devices(text)
+    assert after == 1 and "m=2" in device and "ad=8.4" in device and "ps=45.34" in device
 
 
 def test_capacitors_between_one_pair_are_summed():

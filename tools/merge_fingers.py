@@ -1,20 +1,19 @@
 #!/usr/bin/env python3
 """Merges the parallel fingers of an extracted subcircuit into one device a group.
 
-Magic writes one device a finger, so the drawn mirror's 600 fingers and dummies slowed
-every top-level transient about threefold. Fingers with the same terminals, model, length
-and finger width are written as one device with nf fingers (at most 100 um a device, where
-the kit's model bins stop), shorted dummies are dropped, and parallel capacitors between
-the same two nets are summed. A net that only capacitors touch (a floating dummy's diffusion
+Magic writes one device a finger, so the drawn mirror's fingers slowed every top-level
+transient about threefold. Fingers with the same terminals, model, length and finger width
+are written as one finger of that size with m and the kit's mult set to their count, shorted
+dummies are dropped, and parallel capacitors between the same two nets are summed. An nf
+device of the summed width is not used, because the kit's threshold correction takes the
+device width and would treat 2.5 um fingers as one wide device. The kit scales its mismatch
+draw by the square root of mult, so a group keeps the spread of its whole area. A net that only capacitors touch (a floating dummy's diffusion
 or poly) is replaced by the equivalent capacitors between its neighbours, which is exact for
 a node that carries no other current.
 """
 import argparse
 import sys
 from pathlib import Path
-
-KIT_WIDTH_UM = 100.0
-
 
 class NetlistError(RuntimeError):
     pass
@@ -87,7 +86,7 @@ def merge(text, cell):
         raise NetlistError(f"no subcircuit {cell}")
     if inside:
         raise NetlistError(f"subcircuit {cell} has no .ends")
-    after = sum(1 for line in lines if line.startswith("X") and " nf=" in line)
+    after = sum(1 for line in lines if line.startswith("X") and " mult=" in line)
     return "\n".join(lines) + "\n", before, after
 
 
@@ -112,17 +111,11 @@ def without_floating_nets(capacitors, kept):
 
 
 def device_lines(devices):
-    index = 0
-    for (drain, gate, source, body, model, length, width), group in devices.items():
-        most = max(1, int(KIT_WIDTH_UM / width + 1e-9))
-        parts = -(-group["fingers"] // most)
-        for part in range(parts):
-            fingers = group["fingers"] // parts + (1 if part < group["fingers"] % parts else 0)
-            share = fingers / group["fingers"]
-            yield (f"X{index} {drain} {gate} {source} {body} {model} w={width * fingers:.6g} l={length:.6g} "
-                   f"nf={fingers} ad={group['ad'] * share:.6g} as={group['as'] * share:.6g} "
-                   f"pd={group['pd'] * share:.6g} ps={group['ps'] * share:.6g}")
-            index += 1
+    for index, ((drain, gate, source, body, model, length, width), group) in enumerate(devices.items()):
+        fingers = group["fingers"]
+        yield (f"X{index} {drain} {gate} {source} {body} {model} w={width:.6g} l={length:.6g} "
+               f"m={fingers} mult={fingers} ad={group['ad'] / fingers:.6g} as={group['as'] / fingers:.6g} "
+               f"pd={group['pd'] / fingers:.6g} ps={group['ps'] / fingers:.6g}")
 
 
 def main():

@@ -27,19 +27,32 @@ The converter holds a metal-oxide film at a tap voltage of a resistor string, co
 
 ## Operation
 
-At power-up cal is high, range 2 is selected and the trim code is 16. The search sets each bit from the MSB, skips two oscillator cycles, and counts ticks of a 50 MHz clock over the next 32. A count above 349 keeps the bit. The compare point is 4.585 MHz, half a trim step above the 4.545 MHz target, so the final code is the nearest one. A step that outlasts 1023 ticks from its trial bit counts as slow.
+At power-up cal is high, range 2 is selected and the trim code is 16. The search sets each bit from the MSB, skips two oscillator cycles, and counts ticks of a 50 MHz clock over the next 32 (352 ticks at 4.545 MHz). A count of 352 or more keeps the bit. After the last bit the kept code and the next one up have both been counted, and the code whose count lies nearer 352 is chosen, the lower one on a tie. That choice gives the nearest code even where mismatch makes one trim step up to about 3.4%. A search that ends at code 0 counts code 0 once more. A step that outlasts 1023 ticks from its trial bit counts as slow and sets err, and so does a target more than half an end step beyond code 0 or code 31.
+
+The trim removes diode units as the code rises, so the frequency rises with the code. Code 0 gives 0.84 and code 31 gives 1.30 of the nominal mirror ratios, and every step is between 1.1% and 1.8%.
 
 After calibration the host selects its range. The resistance follows from the frequency as R = R0 x 5 MHz / f, corrected by the 1/R line through the calibration point.
 
-## Host timing
+## Host protocol
 
-A change of range or of pin moves the film voltage, the mirror's gate line and its cascode gate, and the frequency is wrong until they settle. After the change from calibration to 10 MOhm on range 3, the slowest case, the host must wait the settling time below before it opens a gate.
+| step | host action |
+|---|---|
+| power-up | hold the calibration logic in reset until the supply is up, then release it |
+| calibration | wait for done, which the specification asks by 80 us from the start of the supply ramp (not yet computed, because the model and the logic are not built) |
+| range change | set the range pins, then wait before the next gate (table below) |
+| reading | count osc over a gate, and treat a reading outside 0.4 to 6 MHz as out of range |
+
+A change of range or of pin moves the film voltage, the mirror's gate line and its cascode gate, and the frequency is wrong until they settle. After the change from calibration to 10 MOhm on range 3, the slowest case, the host must wait before it opens a gate.
 
 | parameter | value |
 |---|---|
-| wait after a change from calibration to range 3 | 150 us |
+| wait after done, or after any range change | 150 us |
 
-The handover bench (`make handover`, schematic, trim code 16, 150 us of transient) switches cal low and range 2 to range 3 at 0.5 us with 10 MOhm on the sensor pin, and measures when every later period stays within 0.5% of the settled one. It read 87.9 us at tt, 115.6 us at ss_cold and 92.6 us at ff_hot. For about 14 us after the change the oscillator nearly stops, because the 125-unit output's gate joins the diode's gate line from vdd. A wait after done is therefore part of the host's protocol. The case is not yet a row of the sign-off.
+The handover bench (`make handover`, schematic of the first circuit, trim code 16, 150 us of transient) switches cal low and range 2 to range 3 at 0.5 us with 10 MOhm on the sensor pin, and measures when every later period stays within 0.5% of the settled one. It read 87.9 us at tt, 115.6 us at ss_cold and 92.6 us at ff_hot. For about 14 us after the change the oscillator nearly stops, because the 125-unit output's gate joins the diode's gate line from vdd. No row of the specification holds this wait. It is part of the host protocol and was not rerun on the present circuit.
+
+### Faulty sensor
+
+A shorted sensor pin drives the film loop to its current limit, and the oscillator runs far above 6 MHz (70.6 MHz on range 0 and 162.7 MHz on range 3, drawing 1.87 mA from vdd). An open pin leaves the film current at zero, and osc stops high (no rising edge from 1 us to 4 us). The host must therefore read a frequency over 6 MHz, or no edge within its gate, as a sensor out of range. Both cases come from the pins bench (`signoff sim signoff/dialrange.toml pins --corner tt`, schematic cells with the extracted mirror).
 
 ## Characteristics
 
