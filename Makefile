@@ -69,9 +69,9 @@ MISMATCH_SAMPLES = 8
 
 .PHONY: mismatch mismatch-doc
 
-mismatch:
+mismatch: extract
 	for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim -j 2 benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner; \
+	  TRIM_WORKERS=1 signoff sim -j $(MISMATCH_SAMPLES) benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner; \
 	done; true
 	$(MAKE) mismatch-doc
 

@@ -26,7 +26,8 @@ SETTLED = 1e-3
 STEP_PERIODS = 1 / 600
 FAST_STEP_PERIODS = 1 / 1500
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
-RANGE3_SETTLE_S = 0.8e-6
+# the drawn mirror's wiring doubles it against the schematic
+RANGE3_SETTLE_S = 1.6e-6
 
 DECK = """trim bench run {name}
 .include {header}
@@ -47,7 +48,7 @@ wrdata {name}.dat v(osc)
 
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
-    stop = 9.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
+    stop = 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
@@ -61,7 +62,8 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     edges = rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
     if len(edges) < 2:
         return None
-    return settled_period(edges, skip=1, least=6, tolerance=SETTLED, last=8)
+    # the second period after the held start runs long while the gate line settles
+    return settled_period(edges, skip=2, least=6, tolerance=SETTLED, last=8)
 
 
 def main():

@@ -7,26 +7,27 @@ whole circuit at trim code 16 on every range at its mid-decade resistor
 
 .control
 save v(osc)
-tran 1n 4u
+tran 0.5n 6u
 wrdata whole_range0.dat v(osc)
 
 alterparam range=1
 alterparam rsensor=31623
 reset
-tran 1n 4u
+tran 0.5n 6u
 wrdata whole_range1.dat v(osc)
 
 alterparam range=2
 alterparam rsensor=316230
 reset
-tran 1n 4u
+tran 0.5n 6u
 wrdata whole_range2.dat v(osc)
 
 * range 3 runs longer, because its mirror gate line settles over several periods
+* a half-nanosecond step keeps the step noise of a period under the 0.1% drift test
 alterparam range=3
 alterparam rsensor=3162300
 reset
-tran 1n 10u
+tran 0.5n 16u
 wrdata whole_range3.dat v(osc)
 .endc
 .end

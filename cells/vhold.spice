@@ -1,7 +1,9 @@
 .subckt vhold vdd vss ib_floor tail vset cal sensor testpin drain
 
 * cal inverter
+* minimum size, static and driving only four switch gates
 xinvp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the pmos width for about equal edges
 xinvn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * input pair
@@ -48,5 +50,20 @@ xkick kick ib_floor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 ad=2.18 as=2
 * out of the tail, where tens of nA would raise the OTA's gm at 10 megohm.
 xkick_switch1 between calb kick vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_switch2 tail calb between vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+* 60 um from the inverter to the four switch gates
+cw_calb calb vss 6f
+* 100 um across the pair's drains and both load gates
+cw_load load vss 10f
+* 150 um from the pair and load drains to the pass gate and the mim
+cw_gate gate vss 15f
+* 50 um from the pass source to both force switches
+cw_source source vss 5f
+* 80 um of kelvin line from both sense switches to the pair
+cw_sense sense vss 8f
+* 20 um each around the start-up switch
+cw_kick kick vss 2f
+cw_between between vss 2f
 
 .ends vhold

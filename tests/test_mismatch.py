@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import mismatch  # noqa: E402
+
+CONFIG = """
+[[spec]]
+name = "cal_frequency"
+figure = "trim.cal_error_pct"
+max = 2
+
+[[spec]]
+name = "linearity"
+figure = "trim.linearity_error_pct"
+max = 5
+"""
+
+GOOD = "step code 16: 352 ticks\ncode = 17\nsearch_err = 0\ncal_error_pct = 0.281\nlinearity_error_pct = 1.342\n"
+OVER = "code = 15\nsearch_err = 0\ncal_error_pct = 2.060\nlinearity_error_pct = 1.100\n"
+
+
+def write_sample(root, corner, sample, text, seed=None):
+    folder = root / "runs" / corner / "spec" / "trim" / f"{corner}_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    if seed is not None:
+        (folder / "header.spice").write_text(f".param MC_MM_SWITCH=1\n.option seed={seed}\n")
+
+
+def arguments(root, least):
+    (root / "mismatch.toml").write_text(CONFIG)
+    return ["--config", str(root / "mismatch.toml"), "--runs", str(root / "runs"), "--out", str(root / "mismatch.md"),
+            "--corners", "tt", "--least", str(least)]
+
+
+def test_seeds_listed_and_miss_kept(tmp_path):
+    write_sample(tmp_path, "tt", 1, GOOD, seed=11)
+    write_sample(tmp_path, "tt", 2, OVER)
+    assert mismatch.main(arguments(tmp_path, 2)) == 0
+    text = (tmp_path / "mismatch.md").read_text()
+    assert "| tt | 11 | 17 | 0.281 | 1.342 | met |" in text
+    assert "| tt | 2 | 15 | 2.060 | 1.100 | miss (cal_error_pct over 2) |" in text
+    assert "| tt | 2 | 1 | 2.060 | 1.342 |" in text
+
+
+def test_worst_in_either_order():
+    assert mismatch.worst([0.3, 2.1]) == 2.1
+    assert mismatch.worst([2.1, 0.3]) == 2.1
+    assert mismatch.worst([None, 0.5]) == 0.5
+
+
+def test_search_error_is_a_miss():
+    sample = {"figures": mismatch.parse_figures(GOOD.replace("search_err = 0", "search_err = 1"))}
+    rows = {"cal_error_pct": {"max": 2}, "linearity_error_pct": {"max": 5}}
+    assert mismatch.verdict(sample, rows) == "miss (search error flag)"
+
+
+def test_seed_without_figures_fails(tmp_path):
+    write_sample(tmp_path, "tt", 1, GOOD)
+    write_sample(tmp_path, "tt", 2, "ngspice failed on cal_16.sp\ncode = \n")
+    assert mismatch.main(arguments(tmp_path, 2)) == 1
+    assert "| tt | 2 | no value | no value | no value | miss (no code, cal_error_pct, linearity_error_pct) |" \
+        in (tmp_path / "mismatch.md").read_text()
+
+
+def test_too_few_seeds_fail(tmp_path):
+    write_sample(tmp_path, "tt", 1, GOOD)
+    assert mismatch.main(arguments(tmp_path, 8)) == 1
+
+
+def test_config_without_limits_fails(tmp_path):
+    (tmp_path / "mismatch.toml").write_text("kind = \"models\"\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.main(["--config", str(tmp_path / "mismatch.toml"), "--runs", str(tmp_path), "--out",
+                       str(tmp_path / "out.md")])

@@ -1,0 +1,173 @@
+"""Writes doc/mismatch.md from the trim runs under build/mismatch."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
+COLUMNS = ["code", "cal_error_pct", "linearity_error_pct"]
+
+
+class MismatchError(Exception):
+    pass
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if math.isfinite(value):
+                figures[match.group(1)] = value
+    return figures
+
+
+def limits(config):
+    found = {}
+    for row in config.get("spec", []):
+        bench, name = row["figure"].split(".", 1)
+        if bench == "trim":
+            found[name] = row
+    for name in ("cal_error_pct", "linearity_error_pct"):
+        if name not in found or "max" not in found[name]:
+            raise MismatchError(f"no row with a max holds trim.{name}")
+    return found
+
+
+def seed_of(folder, sample):
+    # the seed is the one in the header that signoff gave the run, else its default, the sample number
+    for deck in [folder / "header.spice", *sorted(folder.glob("*.sp"))]:
+        if not deck.exists():
+            continue
+        match = SEED.search(deck.read_text(errors="replace"))
+        if match:
+            return int(match.group(1))
+    return sample
+
+
+def read_samples(runs, corner):
+    folder = Path(runs) / corner / "spec" / "trim"
+    samples = []
+    for run in sorted(folder.glob(f"{corner}_sample_*")):
+        match = SAMPLE.match(run.name)
+        if not match or match.group("corner") != corner:
+            continue
+        number = int(match.group("sample"))
+        # a command bench's output is command.log, a deck's run.log
+        figures = {}
+        for log in (run / "command.log", run / "run.log"):
+            if log.exists():
+                figures.update(parse_figures(log.read_text(errors="replace")))
+        samples.append({"sample": number, "seed": seed_of(run, number), "figures": figures})
+    samples.sort(key=lambda item: item["sample"])
+    return samples
+
+
+def verdict(sample, rows):
+    figures = sample["figures"]
+    missing = [name for name in COLUMNS if name not in figures]
+    if missing:
+        return "miss (no " + ", ".join(missing) + ")"
+    reasons = []
+    for name in ("cal_error_pct", "linearity_error_pct"):
+        if figures[name] > rows[name]["max"]:
+            reasons.append(f"{name} over {rows[name]['max']}")
+    if figures.get("search_err", 0) != 0:
+        reasons.append("search error flag")
+    return "miss (" + ", ".join(reasons) + ")" if reasons else "met"
+
+
+def worst(values):
+    present = [value for value in values if value is not None]
+    return max(present) if present else None
+
+
+def number(value, digits=3):
+    return "no value" if value is None else f"{value:.{digits}f}"
+
+
+def render(rows, table, command):
+    lines = ["# Trim search under mismatch", ""]
+    lines.append("This file is written by tools/mismatch.py from the run folders under build/mismatch, "
+                 "and is not edited by hand.")
+    lines.append("")
+    lines.append("The trim bench runs the search at 110 kOhm on range 2 and then reads the linearity points, "
+                 "once for each fixed mismatch seed at each corner. Figures come from the schematic. "
+                 f"A seed meets when its calibration error is at most {rows['cal_error_pct']['max']}% and its "
+                 f"linearity error at most {rows['linearity_error_pct']['max']}% of reading. "
+                 "A seed that misses or prints no figure stays in the table as a miss.")
+    lines.append("")
+    lines.append("| corner | seed | code | cal_error_pct | linearity_error_pct | result |")
+    lines.append("|---|---|---|---|---|---|")
+    summary = []
+    for corner, samples in table:
+        for sample in samples:
+            figures = sample["figures"]
+            code = figures.get("code")
+            lines.append(f"| {corner} | {sample['seed']} | {'no value' if code is None else int(code)} | "
+                         f"{number(figures.get('cal_error_pct'))} | {number(figures.get('linearity_error_pct'))} | "
+                         f"{verdict(sample, rows)} |")
+        misses = sum(1 for sample in samples if verdict(sample, rows) != "met")
+        summary.append((corner, len(samples), misses,
+                        worst([sample["figures"].get("cal_error_pct") for sample in samples]),
+                        worst([sample["figures"].get("linearity_error_pct") for sample in samples])))
+    lines.append("")
+    lines.append("## Summary")
+    lines.append("")
+    lines.append("| corner | seeds | misses | worst cal_error_pct | worst linearity_error_pct |")
+    lines.append("|---|---|---|---|---|")
+    for corner, count, misses, calibration, linearity in summary:
+        lines.append(f"| {corner} | {count} | {misses} | {number(calibration)} | {number(linearity)} |")
+    lines.append("")
+    lines.append("## Command")
+    lines.append("")
+    lines.append(f"    {command}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default="benches/mismatch.toml")
+    parser.add_argument("--runs", default="build/mismatch")
+    parser.add_argument("--out", default="doc/mismatch.md")
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold"])
+    parser.add_argument("--least", type=int, default=8, help="fewest seeds a corner must have")
+    parser.add_argument("--command", default="make mismatch")
+    args = parser.parse_args(argv)
+
+    try:
+        config = tomllib.loads(Path(args.config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MismatchError(f"cannot read {args.config}: {error}") from error
+    rows = limits(config)
+
+    table = [(corner, read_samples(args.runs, corner)) for corner in args.corners]
+    Path(args.out).write_text(render(rows, table, args.command))
+
+    # Misses are results and go in the table; too few seeds or a seed without figures is a failed run.
+    problems = []
+    for corner, samples in table:
+        if len(samples) < args.least:
+            problems.append(f"{corner}: {len(samples)} seeds, at least {args.least} needed")
+        for sample in samples:
+            missing = [name for name in COLUMNS if name not in sample["figures"]]
+            if missing:
+                problems.append(f"{corner} seed {sample['seed']}: no {', '.join(missing)}")
+    for problem in problems:
+        print(problem, file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MismatchError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
