@@ -17,10 +17,10 @@ gmid: build/gmid/nfet_01v8_tt.csv
 build/gmid/nfet_01v8_tt.csv: tools/gmid.py | venv
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-demo: layout
+demo: extract
 	signoff sim signoff/dialrange.toml demo --corner tt
 
-handover: layout
+handover: extract
 	signoff sim signoff/dialrange.toml handover --corner tt,ss_cold,ff_hot
 
 test: venv

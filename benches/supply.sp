@@ -7,17 +7,18 @@ whole circuit at 3 MOhm on range 3 at the corner's supply and at both ends of th
 
 .control
 save v(osc)
-tran 1n 10u
+* a half-nanosecond step, because at 1 ns the trapezoidal rule gave one short period at 1.98 V and ff_hot
+tran 0.5n 10u
 wrdata supply_corner.dat v(osc)
 
 alterparam vsup=1.62
 reset
-tran 1n 10u
+tran 0.5n 10u
 wrdata supply_1.62.dat v(osc)
 
 alterparam vsup=1.98
 reset
-tran 1n 10u
+tran 0.5n 10u
 wrdata supply_1.98.dat v(osc)
 .endc
 .end

@@ -24,7 +24,13 @@ V_r and V_th are taps of one resistor string on the reference, so the frequency 
 | vhold | cells/vhold.spice | PMOS-input five-transistor OTA, NMOS pass device, pin select with Kelvin sense |
 | mirror | cells/mirror.spice | PMOS diode with 5-bit trim, cascodes, four range outputs, OTA tail copy, charge steering |
 | timer | cells/timer.spice | two 1 pF capacitors with resets, two comparators, NOR latch, non-overlapping phases, output buffer |
-| dialrange | cells/dialrange.spice | the top: the five blocks |
+| dialrange | cells/dialrange.spice | the top: the five blocks and the wire loads of the nets between them |
+
+## Drawn mirror
+
+The mirror is the drawn core. layout/mirror.py (gdstk) places one 20/0.5 PMOS unit finger over and over: the diode, trim, tail copy, cascode-bias copy and the four outputs interleaved common-centroid in one array with a dummy ring, the cascodes in an array of their own with the same interleaving, and the range and trim switches in a strip along one side. The cell measures 107.1 um by 307.3 um (32,906 um2). Its plot is doc/mirror_layout.png, made by tools/plot_layout.py.
+
+signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen, a capacitance-only extraction, and the trim span on that extraction at every corner. Every row of signoff/dialrange.toml simulates the extracted mirror. Magic writes one device a finger, which made every top-level transient about three times slower, so `make extract` writes the same netlist with each group of identical fingers as one finger with m and the kit's mult set to their count (tools/merge_fingers.py). On the current bench at tt that netlist gave the same supply current and edges as Magic's (218.686 uA both) in 45 s instead of 103 s. The kit scales its mismatch draw by mult, so a group keeps the spread of its whole area.
 
 ## Ranges
 
@@ -84,18 +90,23 @@ Wall time of each run during that whole sign-off run (8 benches at a time on 8 c
 | doc/datasheet.md | pins, ranges, operation, host timing and characteristics |
 | doc/design_review.rst | the review's failing cases, their fixes and the runs that cover them |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
+| doc/crossings.md | each block's bench and the whole bench at the corner crossings (`make crossings`) |
+| doc/mismatch.md | the trim search and linearity over fixed mismatch seeds at tt and ss_cold (`make mismatch`) |
+| doc/mirror_layout.png | the drawn mirror |
 | signoff/pending | every row and part of the specification that is not met or not built yet |
 
 ## Set-up
 
-The tools come with the machine: ngspice 45, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI (pytest, and matplotlib for the plots).
+The tools come with the machine: ngspice 45, Magic, Netgen, KLayout, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. Python packages come from PyPI into build/venv (pytest, matplotlib and gdstk), and `make venv` installs them.
 
-Run the whole circuit at tt with 316 kOhm on range 2 and print its frequency:
+Run the whole circuit at tt with 316 kOhm on range 2 and print its frequency (this draws and extracts the mirror first):
 
     make demo
 
-Pass the tests (the measurement code's unit tests):
+Pass the tests (the unit tests of the measurement code, the search, the netlist merge and the record generators):
 
     make test
 
-`bash .ci/run` installs the packages, builds the gm/ID tables, passes the tests and runs `signoff run signoff/dialrange.toml` whole, then prints the open items of signoff/pending. On a clean clone with an empty HOME it took 621 s on 8 cores and ended in SIGNOFF OPEN.
+Other targets: `make layout` draws the mirror into build/gds/mirror.gds, `make extract` extracts and merges it, `make crossings` and `make mismatch` run the records outside CI, and `make handover` runs the host-wait transient.
+
+`bash .ci/run` installs the packages, builds the gm/ID tables, draws and extracts the mirror, passes the tests and runs `signoff run` on every configuration in signoff/, then prints the open items of signoff/pending.
