@@ -69,10 +69,11 @@ MISMATCH_SAMPLES = 8
 
 .PHONY: mismatch mismatch-doc
 
+# both corners at once, one thread a seed, without the band ends
 mismatch: extract
 	for corner in $(MISMATCH_CORNERS); do \
-	  TRIM_WORKERS=1 signoff sim -j $(MISMATCH_SAMPLES) benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner; \
-	done; true
+	  TRIM_WORKERS=1 TRIM_BAND_ENDS=0 signoff sim -j $(MISMATCH_SAMPLES) benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner & \
+	done; wait; true
 	$(MAKE) mismatch-doc
 
 mismatch-doc:

@@ -20,6 +20,8 @@ BAND_ENDS = {"top": 5 / 6, "bottom": 12.5}
 TOP_CODE = 31
 # the points after the search are independent runs, each with its own deck and data file
 WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
+# the mismatch record takes the calibration and the linearity points only
+BAND = os.environ.get("TRIM_BAND_ENDS", "1") != "0"
 SETTLED = 1e-3
 # largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
 # and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
@@ -91,7 +93,8 @@ def main():
     print(f"cal_error_pct = {abs(error_pct(calibrated, CAL_HZ)):.3f}")
 
     print(f"linearity_error_pct = {abs(worst(readings(folder, code, calibrated, POINTS, 'lin'))):.3f}")
-    print(f"band_error_pct = {abs(worst(readings(folder, code, calibrated, BAND_ENDS, 'band'))):.3f}")
+    if BAND:
+        print(f"band_error_pct = {abs(worst(readings(folder, code, calibrated, BAND_ENDS, 'band'))):.3f}")
 
 
 def readings(folder, code, calibrated, points, prefix):

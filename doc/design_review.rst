@@ -19,7 +19,7 @@ Findings on the plan
      - high
      - With 40 dB of supply rejection the film voltage moves 0.9% of 400 mV between 1.62 V and 1.98 V, and the comparator trip point moves as much again. The supply budget summed to 1.5% against a limit of 1%.
      - At least 52 dB from vdd to the film voltage and to the trip point. The supply budget is 0.9%.
-     - supply bench (row supply_shift, open at ff_hot with 1.43%); vhold_block prints psrr_db, timer_block prints trip_shift_mv
+     - supply bench (row supply_shift); vhold_block prints psrr_db, timer_block prints trip_shift_mv
    * - R2
      - high
      - A native pass device with a fixed OTA load needs a gate near 40 mV at ff_hot on ranges 0 and 1, below the OTA's output floor, so the pin reads 8 to 22% high.
@@ -34,12 +34,12 @@ Findings on the plan
      - high
      - 60 uA of comparators give about 5 ns of delay at 4.5 mV/ns and 13.5 ns at 0.5 mV/ns, so every 10 R0 end reads 3.2% off.
      - Limited-swing first stage, 90 uA for both comparators, budget 2 ns and 5 ns.
-     - timer_block prints delay_fast_ns and delay_slow_ns (2.50 ns at ss_cold, over the 2 ns budget, and negative at tt and ff_hot because of an early trip); trim bench linearity_error_pct, met at every corner
+     - timer_block prints the delay at 0.35, 0.5, 5 and 6.5 mV/ns and on voltage ramps at 4.5 and 0.5 mV/ns; trim bench linearity_error_pct
    * - R5
      - medium
      - Code 16 gave 0.966 of nominal, so ss_cold needed codes near the top of the range and the function row read -17%.
      - Trim spans 0.86 to 1.30, code 16 gives 1.04, no step exceeds 1.7%.
-     - mirror_block prints trim_lo, trim_hi and trim_step_max_pct; trim bench prints the picked code at each corner; whole bench
+     - mirror_trim prints trim_lo, trim_hi, trim_span_pct and every step; trim bench prints the picked code at each corner; whole bench
    * - R6
      - medium
      - One fixed OTA tail left a window of 1.4 to 1.75 between settling at 110 kOhm and 45 degrees at 1.25 MOhm, narrower than the corner spread of gm/C.
@@ -64,7 +64,7 @@ Findings on the plan
      - medium
      - The calibration row, which holds on the extracted core, had no configuration that extracts the drawn mirror.
      - The mirror's layout key makes every row simulate its extraction, and a configuration of kind analog holds its DRC, LVS and one row.
-     - not yet built (drawn mirror and its configuration)
+     - signoff/mirror.toml (DRC, LVS, extraction, row trim_span on the extraction) and the mirror's extracted key in signoff/dialrange.toml, so every converter row simulates the drawn mirror
    * - R11
      - medium
      - Waiting for the film loop to settle at every point cost about 310 CPU-minutes for the whole sign-off.
@@ -73,7 +73,7 @@ Findings on the plan
    * - R12
      - low
      - The OTA offset was benched only at the highest tail, where the load's share of the offset is smallest.
-     - The offset bench runs at the lowest tail (10 MOhm on range 3).
+     - The offset bench runs at the lowest tail (10 MOhm on range 3), and since R19 at the highest as well.
      - ota bench (row ota_offset)
    * - R13
      - low
@@ -135,7 +135,7 @@ The first whole circuit was read as at a design review, with private simulations
      - every row of the sign-off run, rerun with the loads and the extracted mirror
    * - R16
      - high
-     - SUPPLY_R16
+     - Supply shift at 3 MOhm read 1.43% at ff_hot, because the single-ended comparator handed the latch a trip point that moved 5.8 mV with vdd. A cascoded variant left a runt swap at ss_cold, and the delay at ss_cold was 2.5 ns.
      - The comparator has gain ahead of the latch and positive feedback, so the latch's logic threshold no longer moves the trip point and no ramp leaves a partial swing.
      - TIMER_R16
    * - R17
@@ -146,7 +146,7 @@ The first whole circuit was read as at a design review, with private simulations
    * - R18
      - high
      - Range 0's gain against range 2 has a sigma near 2.8% under mismatch, so a few percent of parts would read beyond 5% on range 0, and no row sees it.
-     - GAINS_R18
+     - A gains bench measures each range's gain against range 2 under 30 fixed-seed samples at tt and ss_cold, and the datasheet gives the sigma of each range. The spread was not reduced. A doubled OTA input pair took range 0 only from 3.30% to 3.28% and cost 0.7 degrees of phase margin at ff_hot, because most of the offset comes from the load, which must stay at the pass device's density. The range-0 output unit dominates (2.68% of the 3.30%). A 40/1 unit (four times the area) gave 2.08% in a private copy but needs a diode V_SG of 1.095 V at ss_cold against 1.066 V now, and a new layout, so it is left for the next layout.
      - GAINS_RUN_R18
    * - R19
      - medium

@@ -98,7 +98,9 @@ def render(rows, table, command):
                  "and is not edited by hand.")
     lines.append("")
     lines.append("The trim bench runs the search at 110 kOhm on range 2 and then reads the linearity points, "
-                 "once for each fixed mismatch seed at each corner. Figures come from the schematic. "
+                 "once for each fixed mismatch seed at each corner. Figures come from the schematic cells "
+                 "with the extracted mirror. The band ends (0.83 R0 and 12.5 R0), which the sign-off run "
+                 "reads at every corner, are not run here, to keep the record within a session. "
                  f"A seed meets when its calibration error is at most {rows['cal_error_pct']['max']}% and its "
                  f"linearity error at most {rows['linearity_error_pct']['max']}% of reading. "
                  "A seed that misses or prints no figure stays in the table as a miss.")

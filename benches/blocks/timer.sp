@@ -43,6 +43,58 @@ let half = vsup / 2
 let low = 0.2 * vsup
 let high = 0.8 * vsup
 
+* trip point against supply
+* the dc sweeps run before any transient, because after them every point fell into gmin stepping
+alter rrampa 1
+alter rholdb 1
+* capb held high keeps qb low, so q falls exactly where r sets the latch
+alter @vholdb[pwl] = [ 0 0.7 1 0.7 ]
+alter vholdb dc = 0.7
+alter vrampa dc = 0.46
+foreach supply 1.62 1.8 1.98
+  alter vsupply dc = $supply
+  alter vlogic dc = $supply
+  dc vrampa 0.46 0.54 0.00005
+  let point = -1
+  let middle = $supply / 2
+  meas dc point when v(xtimer.q)=$&middle fall=1
+  if $supply = 1.62
+    set triplow = "$&point"
+  end
+  if $supply = 1.8
+    set tripmiddle = "$&point"
+  end
+  if $supply = 1.98
+    set triphigh = "$&point"
+  end
+  destroy
+end
+if $triplow > 0
+if $tripmiddle > 0
+if $triphigh > 0
+  let trips = vector(3)
+  let trips[0] = $triplow
+  let trips[1] = $tripmiddle
+  let trips[2] = $triphigh
+  let trip_shift_mv = (vecmax(trips) - vecmin(trips)) * 1000
+  echo "trip_shift_mv = $&trip_shift_mv"
+end
+end
+end
+alter vsupply dc = $&vsup
+alter vlogic dc = $&vsup
+dc vrampa 0.46 0.54 0.00005
+let point = -1
+meas dc point when v(xtimer.q)=$&half fall=1
+if point > 0
+  let trip_offset_mv = (point - 0.5) * 1000
+  echo "trip_offset_mv = $&trip_offset_mv"
+end
+destroy
+alter vholdb dc = 0
+alter rrampa 1e12
+alter rholdb 1e12
+
 * start-up with both capacitors above threshold, then the period at 4.5 uA
 alter @vprecharge[pwl] = [ 0 $&vsup 10n $&vsup 11n 0 ]
 tran 50p 1.2u uic
@@ -251,55 +303,6 @@ if cross > 0
     echo "delay_slow_ns = $&delay_slow_ns"
   end
 end
-
-* trip point against supply
-* capb held high keeps qb low, so q falls exactly where r sets the latch
-alter @vholdb[pwl] = [ 0 0.7 1 0.7 ]
-alter vholdb dc = 0.7
-alter vrampa dc = 0.44
-foreach supply 1.62 1.8 1.98
-  alter vsupply dc = $supply
-  alter vlogic dc = $supply
-  dc vrampa 0.44 0.56 0.00002
-  let point = -1
-  let middle = $supply / 2
-  meas dc point when v(xtimer.q)=$&middle fall=1
-  if $supply = 1.62
-    set triplow = "$&point"
-  end
-  if $supply = 1.8
-    set tripmiddle = "$&point"
-  end
-  if $supply = 1.98
-    set triphigh = "$&point"
-  end
-  destroy
-end
-if $triplow > 0
-if $tripmiddle > 0
-if $triphigh > 0
-  let trips = vector(3)
-  let trips[0] = $triplow
-  let trips[1] = $tripmiddle
-  let trips[2] = $triphigh
-  let trip_shift_mv = (vecmax(trips) - vecmin(trips)) * 1000
-  echo "trip_shift_mv = $&trip_shift_mv"
-end
-end
-end
-alter vsupply dc = $&vsup
-alter vlogic dc = $&vsup
-dc vrampa 0.44 0.56 0.00002
-let point = -1
-meas dc point when v(xtimer.q)=$&half fall=1
-if point > 0
-  let trip_offset_mv = (point - 0.5) * 1000
-  echo "trip_offset_mv = $&trip_offset_mv"
-end
-destroy
-alter vholdb dc = 0
-alter rrampa 1e12
-alter rholdb 1e12
 
 * start-up from all nodes at 0 V
 alter @vsupply[pwl] = [ 0 0 20n $&vsup ]
