@@ -137,7 +137,7 @@ The first whole circuit was read as at a design review, with private simulations
      - high
      - Supply shift at 3 MOhm read 1.43% at ff_hot, because the single-ended comparator handed the latch a trip point that moved 5.8 mV with vdd. A cascoded variant left a runt swap at ss_cold, and the delay at ss_cold was 2.5 ns.
      - The comparator has gain ahead of the latch and positive feedback, so the latch's logic threshold no longer moves the trip point and no ramp leaves a partial swing.
-     - TIMER_R16
+     - supply bench, row supply_shift at every corner (figures in the README). timer_block prints trip_shift_mv, the delay and the runt and missed-swap counts over at least 64 periods at 0.35, 0.5, 5 and 6.5 mV/ns with the steering node at 165 fF. At ff_hot (schematic, signoff sim) the trip point moved 0.1 mV over 1.62 to 1.98 V, and the 0.35 mV/ns run counted 88 periods with no runt and no missed swap before the run reached the bench's 30-minute limit on a loaded machine, so the faster ramps at ff_hot have no figure from this bench version. An earlier version at ss_cold printed no runt at any of the four ramps, a delay of 1.82 ns at 4.5 mV/ns and 3.43 ns at 0.5 mV/ns. The first comparator's runt case (ss_cold, 10 kOhm on range 0, code 25) ran 18 clean periods in a private run. Corner crossings in doc/crossings.md.
    * - R17
      - medium
      - The trim spanned 19.9% about its centre, and ff_hot picked code 3, too near the end for range-2 mismatch.

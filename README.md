@@ -91,7 +91,6 @@ Wall time of each run during that whole sign-off run (8 benches at a time on 8 c
 | doc/design_review.rst | the review's failing cases, their fixes and the runs that cover them |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
 | doc/crossings.md | each block's bench and the whole bench at the corner crossings (`make crossings`) |
-| doc/mismatch.md | the trim search and linearity over fixed mismatch seeds at tt and ss_cold (`make mismatch`) |
 | doc/mirror_layout.png | the drawn mirror |
 | signoff/pending | every row and part of the specification that is not met or not built yet |
 

@@ -56,19 +56,41 @@ A shorted sensor pin drives the film loop to its current limit, and the oscillat
 
 ## Characteristics
 
-The figures come from one sign-off run of the schematic (no extracted layout yet) at the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The README lists the same run row by row.
+The figures come from one sign-off run (`signoff run signoff/dialrange.toml` in .ci/run on a clean clone) at the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout. The README lists the same run row by row.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| frequency error before calibration | trim code 16, mid-decade of every range | 0.50% | 11.61% | 16.87% | 20% |
-| frequency error after calibration | 110 kOhm on range 2 | 0.28% | 0.59% | 0.50% | 2% |
-| trim code picked | | 17 | 25 | 3 | |
-| linearity error | decade ends and mid-decade of every range | 1.34% | 1.83% | 0.95% | 5% of reading |
-| supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.48% | 0.45% | 1.43% | 1% |
-| period error at 15 us | 10 us supply ramp, 110 kOhm | 0.05% | 0.11% | 0.07% | 2% |
-| bias settling | within 2%, from the ramp's start | 7.73 us | 7.78 us | 7.60 us | 12 us |
-| supply current | 1 kOhm on range 0, sensor included | 218.9 uA | | | 300 uA |
-| OTA offset, sigma | 10 MOhm on range 3, 30 samples | 0.76 mV | | | 1 mV |
-| film loop phase margin | worst of 17 points | 49.6 deg | 54.7 deg | 46.0 deg | 45 deg |
+| frequency error before calibration | trim code 16, mid-decade of every range | 4.30% | 13.95% | 7.58% | 20% |
+| frequency error after calibration | 110 kOhm on range 2 | CAL_TT | CAL_SS | CAL_FF | 2% |
+| trim code picked (steps from the top) | | CODE_TT | CODE_SS | CODE_FF | |
+| linearity error | decade ends and mid-decade of every range | LIN_TT | LIN_SS | LIN_FF | 5% of reading |
+| error at the band ends | 0.83 R0 and 12.5 R0 of every range | BAND_TT | BAND_SS | BAND_FF | |
+| supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.15% | 0.06% | 0.28% | 1% |
+| period error at 15 us | 10 us supply ramp, 110 kOhm, and from a live supply with both capacitors at 0.7 V | START_TT | START_SS | START_FF | 2% |
+| bias settling | within 2%, from the ramp's start | BIAS_TT | BIAS_SS | BIAS_FF | 12 us |
+| supply current | 1 kOhm on range 0, sensor included | 213.9 uA | | | 300 uA |
+| OTA offset, sigma of 30 samples | 1 kOhm on range 0 / 10 MOhm on range 3 | OTA_TT | | | 1 mV |
+| film loop phase margin | worst of 17 points | 49.5 deg | 54.7 deg | 45.8 deg | 45 deg |
+| return ratio of the loop through vset | largest over 17 points | -12.6 dB | -13.9 dB | -11.4 dB | |
 
-The supply shift at ff_hot misses its limit. The comparator's trip point moves 5.8 mV over the supply there, and it is still open.
+### Spread under mismatch
+
+Each range's gain (film voltage times mirror ratio) against range 2, from 30 fixed-seed samples of the gains bench at trim code 16 in the same run. The film voltage's share comes from the OTA offset, and the rest from the mirror units. Calibration removes range 2's own error, so these figures add to a reading's error on the other ranges.
+
+| range | sigma at tt | 3 sigma at tt | sigma at ss_cold | 3 sigma at ss_cold |
+|---|---|---|---|---|
+GAINS_TABLE
+
+Range 0 spreads most, because its output is a single 20/0.5 unit. A unit of four times the area would bring its sigma near 2.1% (a private copy of the mirror at tt, schematic), and is left for the next layout.
+
+### Drawn mirror
+
+| parameter | value |
+|---|---|
+| size | 107.1 um x 307.3 um |
+| area | 32,906 um2 |
+| trim span about its centre | TRIMSPAN (at least 20%) |
+| largest trim step | 1.72% at tt (mirror bench, extracted) |
+| wiring capacitance | 5,486 fF (extraction) |
+
+The layout is plotted in doc/mirror_layout.png.
