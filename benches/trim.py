@@ -94,11 +94,24 @@ def main():
 
     print(f"linearity_error_pct = {abs(worst(readings(folder, code, calibrated, POINTS, 'lin'))):.3f}")
     if BAND:
-        print(f"band_error_pct = {abs(worst(readings(folder, code, calibrated, BAND_ENDS, 'band'))):.3f}")
+        band_ends(folder, code, calibrated)
 
 
-def readings(folder, code, calibrated, points, prefix):
-    """Errors against the 1/R line through the calibration point, at each point of every range."""
+def band_ends(folder, code, calibrated):
+    """The band ends are a record that no row holds, so a point that gives no reading is listed as a miss."""
+    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True)
+    for name, reason in misses:
+        print(f"band point {name} missed: {reason}")
+    print(f"band_misses = {len(misses)}")
+    if not misses:
+        print(f"band_error_pct = {abs(worst(errors)):.3f}")
+
+
+def readings(folder, code, calibrated, points, prefix, keep_going=False):
+    """Errors against the 1/R line through the calibration point, at each point of every range.
+
+    With keep_going, a point that gives no reading is returned as (name, reason) among the misses.
+    """
     cases = []
     for range_, start in enumerate(DECADE_START):
         for label, multiple in points.items():
@@ -108,18 +121,27 @@ def readings(folder, code, calibrated, points, prefix):
 
     def run(case):
         name, range_, ohms, line = case
-        return simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
+        try:
+            period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
+        except MeasureError as error:
+            if not keep_going:
+                raise
+            return str(error)
+        return period if period is not None else f"no oscillation at {ohms:.6g} Ohm on range {range_}"
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(run, cases))
 
-    errors = []
+    errors, misses = [], []
     for (name, range_, ohms, line), period in zip(cases, found):
-        if period is None:
-            raise MeasureError(f"no oscillation at {ohms:.6g} Ohm on range {range_}")
+        if isinstance(period, str):
+            if not keep_going:
+                raise MeasureError(period)
+            misses.append((name, period))
+            continue
         errors.append(error_pct(1 / period, line))
         print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
-    return errors
+    return (errors, misses) if keep_going else errors
 
 
 if __name__ == "__main__":
