@@ -43,20 +43,21 @@ signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck an
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dialrange.toml` of the committed design, on the schematic (no extracted layout yet), with the transistor cells and estimated wire loads. A row is met when it holds at every corner that the limits name.
+Every figure below comes from `signoff run signoff/dialrange.toml` in .ci/run on a clean clone of the committed design. Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). A row is met when it holds at every corner that the limits name.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical | whole.error_pct | at most 20% | 0.50 | | | met |
-| function | whole.error_pct | at most 20% | 0.50 | 11.61 | 16.87 | met |
-| cal_frequency | trim.cal_error_pct | at most 2% | 0.28 | 0.59 | 0.50 | met |
-| linearity | trim.linearity_error_pct | at most 5% of reading | 1.34 | 1.83 | 0.95 | met |
-| supply_shift | supply.shift_pct | at most 1% | 0.48 | 0.45 | 1.43 | pending (ff_hot) |
-| startup | startup.period_error_pct | at most 2% | 0.05 | 0.11 | 0.07 | met |
-| bias_startup | startup.bias_settle_us | at most 12 us | 7.73 | 7.78 | 7.60 | met |
-| supply_current | current.idd_ua | at most 300 uA | 218.9 | | | met |
-| ota_offset | ota.offset_mv, sigma of 30 samples | at most 1 mV | 0.76 | | | met |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 49.6 | 54.7 | 46.0 | met |
+| function_typical | whole.error_pct | at most 20% | 4.30 | | | met |
+| function | whole.error_pct | at most 20% | 4.30 | 13.95 | 7.58 | met |
+| cal_frequency | trim.cal_error_pct | at most 2% | 0.52 | 0.91 | 0.32 | met |
+| linearity | trim.linearity_error_pct | at most 5% of reading | 0.88 | 1.14 | 1.05 | met |
+| supply_shift | supply.shift_pct | at most 1% | 0.15 | 0.06 | 0.28 | met |
+| startup | startup.period_error_pct | at most 2% | 0.06 | 0.15 | 0.12 | met |
+| bias_startup | startup.bias_settle_us | at most 12 us | 7.69 | 7.69 | 7.57 | met |
+| supply_current | current.idd_ua | at most 300 uA | 213.9 | | | met |
+| ota_offset | ota.offset_mv, sigma of 30 samples at range 0 and range 3 | at most 1 mV | 0.84, 0.76 | | | met |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 49.5 | 54.7 | 45.8 | met |
+| gain_spread_r0, r1, r3 (stretch, project) | gains.gain_pct_rN, sigma of 30 samples | at most 2% | 3.84, 1.86, 1.03 | 4.02, 1.92, 1.05 | | printed |
 | overlap, overlap_mismatch | model.overlap_pct | at least 10% | | | | pending (model not built) |
 | calibration_time | model.cal_done_us | at most 80 us | | | | pending (model and logic not built) |
 | model_agreement | agree.error_pct | at most 1% | | | | pending (model not built) |
@@ -65,23 +66,19 @@ Every figure below comes from one `signoff run signoff/dialrange.toml` of the co
 | resolution (stretch) | model.resolution_pct | at most 0.1% | | | | not measured |
 | trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | | | | not measured |
 
-The search picked code 17 at tt, 25 at ss_cold and 3 at ff_hot. The transfer curve and the linearity error of the tt run are plotted in doc/transfer_tt.png, made by tools/plot_transfer.py from that run's trim log.
+The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The band ends (0.83 R0 and 12.5 R0 of every range) read 0.88% at tt and 1.18% at ff_hot. At ss_cold the point at 12.5 MOhm on range 3 gave no reading and is on the pending list. The planted fault (the vset decoupling capacitor left out) was caught by loop_stability.
 
-signoff/pending lists every open row and every part of the specification not built yet, so the verdict is SIGNOFF OPEN until they are done.
+signoff/mirror.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS match (121 devices, 17 ports), 5,486 fF of wiring, trim_span 20.86%, 20.86% and 20.84% on the extraction, and its planted layout fault (two trim gate lines swapped) caught by LVS.
+
+signoff/pending lists every open row and every part of the specification not built yet, so the verdict of signoff/dialrange.toml is SIGNOFF OPEN until they are done.
 
 ### Bench times
 
-Wall time of each run during that whole sign-off run (8 benches at a time on 8 cores, one ngspice thread each), in seconds. The whole run took 9 min 41 s.
+BENCH_TIMES
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| whole | 53 | 49 | 63 |
-| trim | 551 | 535 | 579 |
-| supply | 72 | 72 | 77 |
-| startup | 165 | 160 | 181 |
-| current | 16 | | |
-| loop | 6 | 5 | 5 |
-| ota (30 samples) | about 1 each | | |
+### Integration step
+
+The top-level benches use the trapezoidal rule with a step bounded by a share of the period. At 0.5 MHz the osc output rings past the rails by up to 0.13 V at that step, which is numerical: at 1 MOhm on range 2 at tt the reading was 0.49460 MHz at the bench's step, 0.49495 MHz at a step four times finer and 0.49494 MHz at eight times finer, while gear integration read 0.49566 MHz at the bench's step and 0.49512 MHz at the finer one, with under 3 mV of overshoot (private runs of the trim bench's deck, schematic mirror). The bench's own step therefore reads 0.07% low, well inside the 0.1% drift test and the rows' limits.
 
 ## Documents
 

@@ -61,17 +61,19 @@ The figures come from one sign-off run (`signoff run signoff/dialrange.toml` in 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
 | frequency error before calibration | trim code 16, mid-decade of every range | 4.30% | 13.95% | 7.58% | 20% |
-| frequency error after calibration | 110 kOhm on range 2 | CAL_TT | CAL_SS | CAL_FF | 2% |
-| trim code picked (steps from the top) | | CODE_TT | CODE_SS | CODE_FF | |
-| linearity error | decade ends and mid-decade of every range | LIN_TT | LIN_SS | LIN_FF | 5% of reading |
-| error at the band ends | 0.83 R0 and 12.5 R0 of every range | BAND_TT | BAND_SS | BAND_FF | |
+| frequency error after calibration | 110 kOhm on range 2 | 0.52% | 0.91% | 0.32% | 2% |
+| trim code picked (steps from the top) | | 19 (12) | 26 (5) | 11 (20) | |
+| linearity error | decade ends and mid-decade of every range | 0.88% | 1.14% | 1.05% | 5% of reading |
+| error at the band ends | 0.83 R0 and 12.5 R0 of every range | 0.88% | no figure (see below) | 1.18% | |
 | supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.15% | 0.06% | 0.28% | 1% |
-| period error at 15 us | 10 us supply ramp, 110 kOhm, and from a live supply with both capacitors at 0.7 V | START_TT | START_SS | START_FF | 2% |
-| bias settling | within 2%, from the ramp's start | BIAS_TT | BIAS_SS | BIAS_FF | 12 us |
+| period error at 15 us | 10 us supply ramp, 110 kOhm, and from a live supply with both capacitors at 0.7 V | 0.06% | 0.15% | 0.12% | 2% |
+| bias settling | within 2%, from the ramp's start | 7.69 us | 7.69 us | 7.57 us | 12 us |
 | supply current | 1 kOhm on range 0, sensor included | 213.9 uA | | | 300 uA |
-| OTA offset, sigma of 30 samples | 1 kOhm on range 0 / 10 MOhm on range 3 | OTA_TT | | | 1 mV |
+| OTA offset, sigma of 30 samples | 1 kOhm on range 0 / 10 MOhm on range 3 | 0.84 mV / 0.76 mV | | | 1 mV |
 | film loop phase margin | worst of 17 points | 49.5 deg | 54.7 deg | 45.8 deg | 45 deg |
 | return ratio of the loop through vset | largest over 17 points | -12.6 dB | -13.9 dB | -11.4 dB | |
+
+At ss_cold the band end at 12.5 MOhm on range 3 (0.4 MHz) gave no reading: one period of 3995 ns stood among periods of 2497 ns, and the bench refuses a reading whose periods drift. The other band ends at that corner were not printed in that run. Whether the long period is a missed swap of the comparator at 0.4 mV/ns or an artefact of the trapezoidal rule at the bench's 4.2 ns step is not settled, and the case is on the pending list.
 
 ### Spread under mismatch
 
@@ -79,9 +81,11 @@ Each range's gain (film voltage times mirror ratio) against range 2, from 30 fix
 
 | range | sigma at tt | 3 sigma at tt | sigma at ss_cold | 3 sigma at ss_cold |
 |---|---|---|---|---|
-GAINS_TABLE
+| 0 | 3.84% | 11.5% | 4.02% | 12.1% |
+| 1 | 1.86% | 5.6% | 1.92% | 5.8% |
+| 3 | 1.03% | 3.1% | 1.05% | 3.2% |
 
-Range 0 spreads most, because its output is a single 20/0.5 unit. A unit of four times the area would bring its sigma near 2.1% (a private copy of the mirror at tt, schematic), and is left for the next layout.
+Range 0 spreads most, because its output is a single 20/0.5 unit. In private copies of the mirror at tt on the schematic, a unit of four times the area took range 0's sigma from 3.30% to 2.08%, so the larger unit is left for the next layout. The OTA offset adds about 1.4% on range 0.
 
 ### Drawn mirror
 
@@ -89,8 +93,8 @@ Range 0 spreads most, because its output is a single 20/0.5 unit. A unit of four
 |---|---|
 | size | 107.1 um x 307.3 um |
 | area | 32,906 um2 |
-| trim span about its centre | TRIMSPAN (at least 20%) |
-| largest trim step | 1.72% at tt (mirror bench, extracted) |
+| trim span about its centre | 20.84% to 20.86% over the three corners (mirror configuration, extracted) (at least 20%) |
+| trim steps | 1.11% to 1.73% over the three corners (mirror configuration, extracted) |
 | wiring capacitance | 5,486 fF (extraction) |
 
 The layout is plotted in doc/mirror_layout.png.
