@@ -1,13 +1,13 @@
 """Writes doc/mismatch.md from the trim runs under build/mismatch."""
 
 import argparse
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+from crossings import parse_figures
+
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 COLUMNS = ["code", "cal_error_pct", "linearity_error_pct"]
@@ -15,17 +15,6 @@ COLUMNS = ["code", "cal_error_pct", "linearity_error_pct"]
 
 class MismatchError(Exception):
     pass
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match.group(2))
-            if math.isfinite(value):
-                figures[match.group(1)] = value
-    return figures
 
 
 def limits(config):
