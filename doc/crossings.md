@@ -27,7 +27,7 @@ Each block's shortest bench and the whole-circuit bench are run once at four cro
 | timer_start_zero | timer_block.start_zero_ok | at least 1 | no value | no value | no value | no value | no value | no value |
 | timer_start_both_high | timer_block.start_both_high_ok | at least 1 | no value | no value | no value | no value | no value | no value |
 | timer_start_ramp | timer_block.start_ramp_ok | at least 1 | no value | no value | no value | no value | no value | no value |
-| function | whole.error_pct | at most 20 % | 13.75 | 7.244 | no value | no value | 13.75 | no value |
+| function | whole.error_pct | at most 20 % | 13.75 | 7.244 | 8.336 | 14.72 | 14.72 | met |
 
 ## Misses
 
@@ -59,8 +59,6 @@ The rows below missed their limit or printed no value at the crossing named.
 - timer_start_ramp at fast_hot_low_supply: no value (at least 1)
 - timer_start_ramp at slow_passives_low: no value (at least 1)
 - timer_start_ramp at fast_passives_high: no value (at least 1)
-- function at slow_passives_low: no value (at most 20 %)
-- function at fast_passives_high: no value (at most 20 %)
 
 ## Other figures
 
@@ -138,14 +136,14 @@ These are printed by the benches for the record and hold no limit here.
 
 | whole | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
-| freq_mhz_r0 | 1.367 | 1.693 | no value | no value |
-| error_pct_r0 | -13.56 | 7.086 | no value | no value |
-| freq_mhz_r1 | 1.364 | 1.693 | no value | no value |
-| error_pct_r1 | -13.75 | 7.054 | no value | no value |
-| freq_mhz_r2 | 1.364 | 1.693 | no value | no value |
-| error_pct_r2 | -13.74 | 7.08 | no value | no value |
-| freq_mhz_r3 | 1.366 | 1.696 | no value | no value |
-| error_pct_r3 | -13.63 | 7.244 | no value | no value |
+| freq_mhz_r0 | 1.367 | 1.693 | 1.712 | 1.35 |
+| error_pct_r0 | -13.56 | 7.086 | 8.276 | -14.6 |
+| freq_mhz_r1 | 1.364 | 1.693 | 1.709 | 1.348 |
+| error_pct_r1 | -13.75 | 7.054 | 8.096 | -14.72 |
+| freq_mhz_r2 | 1.364 | 1.693 | 1.711 | 1.349 |
+| error_pct_r2 | -13.74 | 7.08 | 8.233 | -14.67 |
+| freq_mhz_r3 | 1.366 | 1.696 | 1.713 | 1.35 |
+| error_pct_r3 | -13.63 | 7.244 | 8.336 | -14.63 |
 
 ## Command
 
