@@ -66,7 +66,7 @@ Every figure below comes from `signoff run signoff/dialrange.toml` in .ci/run on
 | resolution (stretch) | model.resolution_pct | at most 0.1% | | | | not measured |
 | trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | | | | not measured |
 
-The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The band ends (0.83 R0 and 12.5 R0 of every range) read 0.88% at tt and 1.18% at ff_hot. At ss_cold the point at 12.5 MOhm on range 3 gave no reading and is on the pending list. The planted fault (the vset decoupling capacitor left out) was caught by loop_stability.
+The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The band ends (0.83 R0 and 12.5 R0 of every range) read 0.88% at tt and 1.18% at ff_hot. At ss_cold seven of them read within 1.13%, and the point at 12.5 MOhm on range 3 gave no reading and is on the pending list. The planted fault (the vset decoupling capacitor left out) was caught by loop_stability.
 
 signoff/mirror.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS match (121 devices, 17 ports), 5,486 fF of wiring, trim_span 20.86%, 20.86% and 20.84% on the extraction, and its planted layout fault (two trim gate lines swapped) caught by LVS.
 
@@ -74,7 +74,18 @@ signoff/pending lists every open row and every part of the specification not bui
 
 ### Bench times
 
-BENCH_TIMES
+Wall time of each run in the final clean-clone run of .ci/run, in seconds, with eight benches at a time on 8 cores and one ngspice thread each (the trim bench runs three of its points at once). The sign-off of the converter took 2,307 s and that of the mirror 34 s, and .ci/run took 2,416 s in all, over the 30 minutes aimed at. Most of the time is the trim bench, whose search runs one point after another, and whose 26 transients a corner include the band ends down to 0.4 MHz. Against the first circuit, a run of the same deck costs 1.28 times as much (about 13% from the extracted mirror and 16% from the wire loads).
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole | 773 | 769 | 786 |
+| trim | 2264 | 2245 | 2273 |
+| supply | 684 | 690 | 425 |
+| startup | 857 | 915 | 952 |
+| current | 74 | | |
+| loop | 16 | 11 | 10 |
+| ota (60 samples) | about 1 each | | |
+| gains (60 samples) | about 12 each | | |
 
 ### Integration step
 
