@@ -54,7 +54,7 @@ Findings on the plan
      - medium
      - With no oscillation the search waits for two edges before its timeout starts, so it hangs with the clock running.
      - The timeout starts when the trial bit is set and covers the skipped cycles. A timed-out step counts as slow and sets err.
-     - not yet built (calibration logic and its bench); the first-cut search in the trim bench counts a step that outlasts 1023 ticks as slow
+     - not yet built (calibration logic and its bench); the search in the trim bench, in Python, counts a step that outlasts 1023 ticks as slow and sets err (unit tests of the search)
    * - R9
      - medium
      - Both capacitors above threshold assert S = R = 1, both NOR outputs fall, and no capacitor charges.
