@@ -101,9 +101,14 @@ def count_ticks(period, clock_hz=CLOCK_HZ, cycles=COUNTED_CYCLES):
     return math.floor(cycles * period * clock_hz + 1e-9)
 
 
+def keeps(ticks):
+    """A count at or above the compare point (the oscillator at or below 4.545 MHz) keeps the trial bit."""
+    return ticks >= COMPARE_TICKS
+
+
 def keeps_bit(period):
     """The search keeps a trial bit when the oscillator is at or below the compare point."""
-    return count_ticks(period) >= COMPARE_TICKS
+    return keeps(count_ticks(period))
 
 
 def timed_out(period, clock_hz=CLOCK_HZ):
@@ -137,7 +142,7 @@ def search(period_at, bits=5):
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
         ticks = count(trial)
-        if ticks is None or ticks >= COMPARE_TICKS:
+        if ticks is None or keeps(ticks):
             code = trial
     if code == 0:
         count(0)
