@@ -65,6 +65,8 @@ crossings-doc:
 
 MISMATCH_CORNERS = tt ss_cold
 MISMATCH_SAMPLES = 8
+# seeds run side by side in each corner
+MISMATCH_JOBS ?= $(MISMATCH_SAMPLES)
 # signoff takes no single sample, so a short trial runs two
 
 .PHONY: mismatch mismatch-doc
@@ -72,10 +74,19 @@ MISMATCH_SAMPLES = 8
 # both corners at once, one thread a seed, without the band ends
 mismatch: extract
 	for corner in $(MISMATCH_CORNERS); do \
-	  TRIM_WORKERS=1 TRIM_BAND_ENDS=0 signoff sim -j $(MISMATCH_SAMPLES) benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner & \
+	  TRIM_WORKERS=1 TRIM_BAND_ENDS=0 signoff sim -j $(MISMATCH_JOBS) benches/mismatch.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) --out build/mismatch/$$corner & \
 	done; wait; true
 	$(MAKE) mismatch-doc
 
 mismatch-doc:
 	python3 tools/mismatch.py --config benches/mismatch.toml --runs build/mismatch --out doc/mismatch.md \
 	  --corners $(MISMATCH_CORNERS) --least $(MISMATCH_SAMPLES)
+
+# calibration logic: Icarus benches, and the OpenROAD flow on sky130hd
+.PHONY: logic flow
+
+logic:
+	SIGNOFF_DIR=build/logic python3 benches/logic.py
+
+flow:
+	python3 flow/run.py

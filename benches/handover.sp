@@ -1,7 +1,8 @@
 whole circuit from calibration at 110 kOhm to 10 MOhm on range 3
 .param vsup={vdd} range=2 code=16 calon=1 rsensor=10meg switchtime=0.5u later=3 latercal=0
 .include ../cells/dialrange.spice
-.include fixture.inc
+.include controls.inc
+.include board.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

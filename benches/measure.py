@@ -180,3 +180,45 @@ def period_after(edges, time):
     if len(later) < 2:
         raise MeasureError(f"fewer than two rising edges after {time:.3e} s")
     return later[1] - later[0]
+
+
+def logic_level(value, vdd):
+    """0 or 1 for a voltage within a tenth of the supply of either rail."""
+    if abs(value) <= 0.1 * vdd:
+        return 0
+    if abs(value - vdd) <= 0.1 * vdd:
+        return 1
+    raise MeasureError(f"{value:.3f} V is no logic level on a {vdd:.2f} V supply")
+
+
+def word(values, vdd):
+    """An unsigned word from voltages given MSB first."""
+    code = 0
+    for value in values:
+        code = 2 * code + logic_level(value, vdd)
+    return code
+
+
+def search_record(times, done, err, bits, vdd):
+    """The logic's search read from its pins: (trial codes in turn, final code, err, time of done).
+
+    bits holds one voltage column a trim bit, MSB first. A sample taken while a bit is
+    switching is passed over; the code and err are read at the last sample, after done.
+    """
+    if not times or any(len(column) != len(times) for column in (done, err, *bits)):
+        raise MeasureError("the logic's columns differ in length or are empty")
+    ended = rising_edges(times, done, vdd / 2)
+    if not ended:
+        raise MeasureError("done never rose, so the search did not end")
+    trials = []
+    for index in range(len(times)):
+        try:
+            code = word([column[index] for column in bits], vdd)
+        except MeasureError:
+            continue
+        if not trials or trials[-1] != code:
+            trials.append(code)
+    last = len(times) - 1
+    if not logic_level(done[last], vdd):
+        raise MeasureError("done fell again before the end of the run")
+    return trials, word([column[last] for column in bits], vdd), logic_level(err[last], vdd), ended[0]

@@ -1,7 +1,8 @@
 whole circuit with a shorted and an open sensor pin
 .param vsup={vdd} range=0 code=16 calon=0 rsensor=1 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
-.include fixture.inc
+.include controls.inc
+.include board.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,7 +1,8 @@
 whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
 .param vsup={vdd} range=2 code=16 calon=1 rsensor=1meg capstart=0 held=0 preset=0 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
-.include fixture.inc
+.include controls.inc
+.include board.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 pwl(0 {held*vsup} 10u {vsup})

@@ -1,7 +1,8 @@
 whole circuit at 3 MOhm on range 3 at the corner's supply and at both ends of the supply range
 .param vsup={vdd} range=3 code=16 calon=0 rsensor=3e6 switchtime=1 later=0 latercal=0
 .include ../cells/dialrange.spice
-.include fixture.inc
+.include controls.inc
+.include board.inc
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

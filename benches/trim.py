@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search at 110 kOhm, then the linearity points and band ends at the picked code."""
+"""Trim search by the calibration logic at 110 kOhm, then the linearity points and band ends at the picked code."""
 import os
 import subprocess
 import sys
@@ -7,8 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from logic import compile_design  # noqa: E402
 from measure import (CAL_HZ, MeasureError, error_pct, read_columns, rising_edges,  # noqa: E402
-                     search, settled_period, worst)
+                     search_record, settled_period, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,9 +37,11 @@ DECK = """trim bench run {name}
 .include {netlist}
 .param vsup={{vdd}} range={range} code={code} calon={calon} rsensor={ohms} switchtime=1 later=0 latercal=0
 .include {root}/cells/dialrange.spice
-.include {root}/benches/fixture.inc
+.include {root}/benches/controls.inc
+.include {root}/benches/board.inc
 .include {root}/benches/held.inc
 .include {cells}
+{method}
 .control
 save v(osc)
 tran {step} {stop}
@@ -47,13 +50,64 @@ wrdata {name}.dat v(osc)
 .end
 """
 
+# the logic in Icarus beside the transistors: reset released at 1 us, then at most
+# 256 clocks and six steps of 1023 ticks
+SEARCH_STOP_S = 1e-6 + (256 + 6 * 1023) / 50e6 + 1e-6
+# the counts are read on the 50 MHz clock, so the step only has to keep each edge within a tick
+SEARCH_STEP_S = 1e-9
 
-def simulate(folder, name, range_, code, calon, ohms, hertz):
+SEARCH_DECK = """trim search through the calibration logic
+.include {header}
+.include {netlist}
+.param vsup={{vdd}} rsensor={ohms}
+.include {root}/cells/dialrange.spice
+.include {root}/benches/logic.inc
+.include {root}/benches/board.inc
+.include {root}/benches/held.inc
+.include {cells}
+.model logic d_cosim simulation="ivlng" sim_args=["{design}"] delay=10p
+* the run stops some 20 ns after done, once every pin has settled
+rlate done done_late 10k
+clate done_late 0 1p
+.control
+save v(done_late) v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
+stop when v(done_late) > {nearly}
+tran {step} {stop}
+wrdata search.dat v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
+.endc
+.end
+"""
+
+
+def logic_search(folder):
+    """Code picked by the calibration logic itself, run through d_cosim against the whole converter."""
+    design = str(compile_design(folder, "dialrange_cal_cosim", [ROOT / "benches/logic/dialrange_cal_cosim.sv"]).resolve())
+    # ngspice lowercases the path of the compiled design and then hangs on a file it cannot open
+    if design != design.lower():
+        raise MeasureError(f"the compiled logic's path {design} has capitals, which d_cosim cannot open")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = folder / "search.sp"
+    deck.write_text(SEARCH_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                       root=ROOT, cells=STANDARD_CELLS, ohms=TEST_OHMS, design=design,
+                                       nearly=0.9 * vdd, step=f"{SEARCH_STEP_S:.3e}", stop=f"{SEARCH_STOP_S:.4e}"))
+    log = folder / "search.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # With d_cosim in the circuit, the stop at done is reported as a convergence failure and
+    # ngspice exits non-zero, so that exit passes only where the stop condition was met.
+    if done.returncode != 0 and "condition met: stop" not in log.read_text(errors="replace"):
+        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    columns = read_columns(folder / "search.dat", 7)
+    return search_record(columns[0], columns[1], columns[3], columns[5::2], vdd)
+
+
+def simulate(folder, name, range_, code, calon, ohms, hertz, method="trap"):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
     stop = 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, cells=STANDARD_CELLS, range=range_, code=code, calon=calon, ohms=ohms,
+                                root=ROOT, cells=STANDARD_CELLS, method=f".option method={method}", range=range_, code=code,
+                                calon=calon, ohms=ohms,
                                 step=f"{(FAST_STEP_PERIODS if hertz > 2e6 else STEP_PERIODS) / hertz:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
@@ -71,21 +125,15 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    found = {}
-
-    def period_at(code):
-        found[code] = simulate(folder, f"search_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
-        return found[code]
-
-    code, steps, err = search(period_at)
-    for trial, ticks in steps:
-        print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")
+    trials, code, err, ended = logic_search(folder)
+    print(f"trim codes in turn: {' '.join(str(trial) for trial in trials)}")
+    print(f"search_done_us = {ended * 1e6:.3f}")
     print(f"code = {code}")
     print(f"code_from_bottom = {code}")
     print(f"code_from_top = {TOP_CODE - code}")
-    print(f"search_err = {int(err)}")
+    print(f"search_err = {err}")
 
-    period = found[code] if code in found else simulate(folder, f"cal_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
+    period = simulate(folder, f"cal_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
     if period is None:
         raise MeasureError(f"no oscillation at the picked code {code}")
     calibrated = 1 / period
@@ -99,7 +147,9 @@ def main():
 
 def band_ends(folder, code, calibrated):
     """The band ends are a record that no row holds, so a point that gives no reading is listed as a miss."""
-    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True)
+    # At 0.4 MHz the trapezoidal rule at 4.2 ns steps once let a swap slip by a whole ramp,
+    # where a 1 ns step and gear at the same step saw none, so the band ends run under gear.
+    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True, method="gear")
     for name, reason in misses:
         print(f"band point {name} missed: {reason}")
     print(f"band_misses = {len(misses)}")
@@ -107,7 +157,7 @@ def band_ends(folder, code, calibrated):
         print(f"band_error_pct = {abs(worst(errors)):.3f}")
 
 
-def readings(folder, code, calibrated, points, prefix, keep_going=False):
+def readings(folder, code, calibrated, points, prefix, keep_going=False, method="trap"):
     """Errors against the 1/R line through the calibration point, at each point of every range.
 
     With keep_going, a point that gives no reading is returned as (name, reason) among the misses.
@@ -122,7 +172,7 @@ def readings(folder, code, calibrated, points, prefix, keep_going=False):
     def run(case):
         name, range_, ohms, line = case
         try:
-            period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
+            period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line, method)
         except MeasureError as error:
             if not keep_going:
                 raise

@@ -191,3 +191,66 @@ def test_last_periods_only():
     with pytest.raises(measure.MeasureError):
         measure.settled_period(edges, skip=0, tolerance=1e-3)
     assert measure.settled_period(edges, skip=0, tolerance=1e-3, last=4) == pytest.approx(100e-9, rel=1e-3)
+
+
+# logic pins read back from the search run
+
+def pins(codes, done_at, vdd=1.8, err=0):
+    """Trim pins MSB first holding each code for ten samples, done rising at sample done_at."""
+    times, bits, done = [], [[] for _ in range(5)], []
+    for index, code in enumerate(code for code in codes for _ in range(10)):
+        times.append(index * 1e-7)
+        for bit in range(5):
+            bits[bit].append(vdd * ((code >> (4 - bit)) & 1))
+        done.append(vdd if index >= done_at else 0.0)
+    return times, done, [vdd * err] * len(times), bits
+
+
+def test_word_reads_msb_first():
+    assert measure.word([1.8, 0, 0, 1.8, 1.8], 1.8) == 19
+    assert measure.word([0, 1.8, 1.8, 0, 0], 1.8) == 12
+
+
+def test_logic_level_refuses_a_mid_rail_voltage():
+    assert measure.logic_level(0.1, 1.62) == 0
+    assert measure.logic_level(1.55, 1.62) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, 1.8)
+
+
+def test_search_record_follows_the_trials_and_reads_the_end():
+    times, done, err, bits = pins([16, 24, 20, 18, 19, 19], done_at=55)
+    trials, code, flagged, ended = measure.search_record(times, done, err, bits, 1.8)
+    assert trials == [16, 24, 20, 18, 19]
+    assert code == 19 and flagged == 0
+    assert ended == pytest.approx(54.5e-7)
+
+
+def test_search_record_passes_over_a_switching_sample():
+    times, done, err, bits = pins([16, 24], done_at=15)
+    bits[1][10] = 0.9
+    assert measure.search_record(times, done, err, bits, 1.8)[0] == [16, 24]
+
+
+def test_search_record_reads_err():
+    times, done, err, bits = pins([16, 31], done_at=15, err=1)
+    assert measure.search_record(times, done, err, bits, 1.8)[1:3] == (31, 1)
+
+
+def test_search_record_without_done_fails():
+    times, done, err, bits = pins([16, 24], done_at=99)
+    with pytest.raises(measure.MeasureError, match="done never rose"):
+        measure.search_record(times, done, err, bits, 1.8)
+
+
+def test_search_record_with_a_short_column_fails():
+    times, done, err, bits = pins([16, 24], done_at=15)
+    with pytest.raises(measure.MeasureError):
+        measure.search_record(times, done[:-1], err, bits, 1.8)
+
+
+def test_search_record_with_a_garbled_final_pin_fails():
+    times, done, err, bits = pins([16, 24], done_at=15)
+    bits[4][-1] = 0.9
+    with pytest.raises(measure.MeasureError):
+        measure.search_record(times, done, err, bits, 1.8)

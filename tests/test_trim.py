@@ -8,8 +8,10 @@ import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def fake_simulate(failing):
-    def simulate(folder, name, range_, code, calon, ohms, hertz):
+def fake_simulate(failing, methods=None):
+    def simulate(folder, name, range_, code, calon, ohms, hertz, method="trap"):
+        if methods is not None:
+            methods[name] = method
         if name == failing:
             raise MeasureError("the period drifts by 13.957% between the halves of the reading")
         return 1 / (hertz * 1.01)
@@ -37,3 +39,12 @@ def test_linearity_point_that_fails_still_stops_the_bench(monkeypatch):
     monkeypatch.setattr(trim, "simulate", fake_simulate("lin_r1_hi"))
     with pytest.raises(MeasureError):
         trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
+
+
+def test_band_ends_run_under_gear_and_linearity_under_trap(monkeypatch):
+    methods = {}
+    monkeypatch.setattr(trim, "simulate", fake_simulate(None, methods))
+    trim.band_ends(Path("."), 26, 4.5e6)
+    trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
+    assert {methods[name] for name in methods if name.startswith("band")} == {"gear"}
+    assert {methods[name] for name in methods if name.startswith("lin")} == {"trap"}
