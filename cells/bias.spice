@@ -22,8 +22,11 @@ xm6 vc vc vx vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.
 xr2 vx vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * start-up
-* gm/id 5, strong inversion, long l limits the pull-up to about 0.1 uA
-xs1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gm/id 5, strong inversion, long l limits the pull-up to about 0.35 uA
+* Two l=10 devices in series stand for one l=20, whose model bin gives a negative
+* pclm at ss and 0 C, where ngspice's model check stops.
+xs1a su vss s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1b s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gm/id 17, copies the core and clamps su low once the core runs
 xs2 su vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * gm/id 5 when on, pulls vp down while the core is off
