@@ -126,7 +126,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     trials, code, err, ended = logic_search(folder)
-    print(f"trim codes in turn: {' '.join(str(trial) for trial in trials)}")
+    print(f"trim pins in turn from t = 0: {' '.join(str(trial) for trial in trials)}")
     print(f"search_done_us = {ended * 1e6:.3f}")
     print(f"code = {code}")
     print(f"code_from_bottom = {code}")
