@@ -28,6 +28,9 @@ SETTLED = 1e-3
 # and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
 STEP_PERIODS = 1 / 600
 FAST_STEP_PERIODS = 1 / 1500
+# Below 2 MHz the step exceeds 0.8 ns, where the trapezoidal rule passed over the comparator's
+# snap and let a swap come early or late, so those points run under gear.
+GEAR_BELOW_HZ = 2e6
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
@@ -101,14 +104,15 @@ def logic_search(folder):
     return search_record(columns[0], columns[1], columns[3], columns[5::2], vdd)
 
 
-def simulate(folder, name, range_, code, calon, ohms, hertz, method="trap"):
+def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
+    method = "trap" if hertz > GEAR_BELOW_HZ else "gear"
     stop = 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, method=f".option method={method}", range=range_, code=code,
                                 calon=calon, ohms=ohms,
-                                step=f"{(FAST_STEP_PERIODS if hertz > 2e6 else STEP_PERIODS) / hertz:.3e}", stop=f"{stop:.3e}"))
+                                step=f"{(FAST_STEP_PERIODS if hertz > GEAR_BELOW_HZ else STEP_PERIODS) / hertz:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -147,9 +151,7 @@ def main():
 
 def band_ends(folder, code, calibrated):
     """The band ends are a record that no row holds, so a point that gives no reading is listed as a miss."""
-    # At 0.4 MHz the trapezoidal rule at 4.2 ns steps once let a swap slip by a whole ramp,
-    # where a 1 ns step and gear at the same step saw none, so the band ends run under gear.
-    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True, method="gear")
+    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True)
     for name, reason in misses:
         print(f"band point {name} missed: {reason}")
     print(f"band_misses = {len(misses)}")
@@ -157,7 +159,7 @@ def band_ends(folder, code, calibrated):
         print(f"band_error_pct = {abs(worst(errors)):.3f}")
 
 
-def readings(folder, code, calibrated, points, prefix, keep_going=False, method="trap"):
+def readings(folder, code, calibrated, points, prefix, keep_going=False):
     """Errors against the 1/R line through the calibration point, at each point of every range.
 
     With keep_going, a point that gives no reading is returned as (name, reason) among the misses.
@@ -172,7 +174,7 @@ def readings(folder, code, calibrated, points, prefix, keep_going=False, method=
     def run(case):
         name, range_, ohms, line = case
         try:
-            period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line, method)
+            period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
         except MeasureError as error:
             if not keep_going:
                 raise

@@ -8,10 +8,8 @@ import trim  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def fake_simulate(failing, methods=None):
-    def simulate(folder, name, range_, code, calon, ohms, hertz, method="trap"):
-        if methods is not None:
-            methods[name] = method
+def fake_simulate(failing):
+    def simulate(folder, name, range_, code, calon, ohms, hertz):
         if name == failing:
             raise MeasureError("the period drifts by 13.957% between the halves of the reading")
         return 1 / (hertz * 1.01)
@@ -41,10 +39,14 @@ def test_linearity_point_that_fails_still_stops_the_bench(monkeypatch):
         trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
 
 
-def test_band_ends_run_under_gear_and_linearity_under_trap(monkeypatch):
+def test_points_below_2_mhz_run_under_gear(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
     methods = {}
-    monkeypatch.setattr(trim, "simulate", fake_simulate(None, methods))
-    trim.band_ends(Path("."), 26, 4.5e6)
-    trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
-    assert {methods[name] for name in methods if name.startswith("band")} == {"gear"}
-    assert {methods[name] for name in methods if name.startswith("lin")} == {"trap"}
+    for name, hertz in (("slow", 0.5e6), ("fast", 4.5e6)):
+        with pytest.raises(MeasureError):
+            trim.simulate(tmp_path, name, 2, 16, 0, 1e6, hertz)
+        methods[name] = (tmp_path / f"{name}.sp").read_text()
+    assert ".option method=gear" in methods["slow"] and "method=trap" not in methods["slow"]
+    assert ".option method=trap" in methods["fast"]

@@ -1,3 +1,5 @@
-# Band end at 0.4 MHz read one ramp long
+# Slow points read a ramp early or late
 
-At ss_cold the trim bench read one period of 3995 ns among periods of 2497 ns at 12.5 MOhm on range 3 (code 26), so the band point gave no reading. The deck ran the trapezoidal rule at its usual step of a 600th of the period, 4.2 ns at 0.4 MHz, where the ramp on a capacitor is 0.4 mV/ns and the comparator's first stage moves little within one step. The same point was rerun at ss_cold with the extracted mirror, once with the trapezoidal rule at a 1 ns step and once with gear at the 4.2 ns step. Both held 17 periods between 2494 ns and 2504 ns with no missed swap, so the long period was integration and not the comparator. The band ends now run under gear at the usual step, which reads about 0.1% short of the 1 ns trapezoidal run (2494 ns against 2495 ns to 2497 ns once settled). The linearity points keep the trapezoidal rule, and none of them has missed.
+At ss_cold the trim bench read one period of 3995 ns among periods of 2497 ns at 12.5 MOhm on range 3 (code 26), so that band point gave no reading. Under mismatch at tt (seed 2), the point at 1 MOhm on range 2 read one period of 1075 ns followed by one of 2241 ns among periods of 1988 ns, and other seeds' points at 0.5 MHz scattered by 0.11% to 0.12% between the halves of their reading, so those seeds gave no linearity figure. Every one of these points ran the trapezoidal rule at a 600th of the period, 3.3 ns at 0.5 MHz and 4.2 ns at 0.4 MHz, where the ramp moves the comparator's input by under 2 mV a step and the rule passes over its snap.
+
+Each case was rerun from its own deck, once with the trapezoidal rule at a 1 ns step and once with gear at the bench's step. At 12.5 MOhm on range 3 (ss_cold) both held 17 periods between 2494 ns and 2504 ns with no missed swap. At 1 MOhm on range 2 (tt, seed 2) the 1 ns run held nine periods of 1987.3 ns to 1987.5 ns and the gear run nine of 1984.7 ns to 1985.7 ns. Every point below 2 MHz now runs under gear at the same step, which costs no run time and reads about 0.1% short of the 1 ns trapezoidal runs. Points above 2 MHz keep the trapezoidal rule at a 1500th of the period.
