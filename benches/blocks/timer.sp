@@ -2,8 +2,8 @@ timer block: swaps and runts over the ramp range, loop delay, trip point and sta
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param icharge=4.5u
-vsupply vdd 0 {vdd}
-vlogic vddl 0 {vdd}
+vsupply vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vlogic vddl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 ibiasa ib_cmpa 0 dc 2u pwl(0 2u 1 2u)
 ibiasb ib_cmpb 0 dc 2u pwl(0 2u 1 2u)
 
@@ -304,7 +304,9 @@ if cross > 0
   end
 end
 
-* start-up from all nodes at 0 V
+* start-up from all nodes at 0 V, with both ramp sources off the capacitors again
+alter rrampa 1e12
+alter rholdb 1e12
 alter @vsupply[pwl] = [ 0 0 20n $&vsup ]
 alter @vlogic[pwl] = [ 0 0 20n $&vsup ]
 tran 50p 1.2u uic
