@@ -28,9 +28,11 @@ SETTLED = 1e-3
 # and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
 STEP_PERIODS = 1 / 600
 FAST_STEP_PERIODS = 1 / 1500
-# Below 2 MHz the step exceeds 0.8 ns, where the trapezoidal rule passed over the comparator's
-# snap and let a swap come early or late, so those points run under gear.
-GEAR_BELOW_HZ = 2e6
+# Below 2 MHz a 600th of the period exceeds 0.8 ns, where the trapezoidal rule passed over the
+# comparator's snap and let a swap come early or late, and gear held the latch half set.
+# Those points step at 1 ns at most with trtol 1.
+SLOW_HZ = 2e6
+SLOW_STEP_S = 1e-9
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
@@ -44,7 +46,7 @@ DECK = """trim bench run {name}
 .include {root}/benches/board.inc
 .include {root}/benches/held.inc
 .include {cells}
-{method}
+{options}
 .control
 save v(osc)
 tran {step} {stop}
@@ -106,13 +108,14 @@ def logic_search(folder):
 
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
-    method = "trap" if hertz > GEAR_BELOW_HZ else "gear"
+    slow = hertz <= SLOW_HZ
+    step = min(STEP_PERIODS / hertz, SLOW_STEP_S) if slow else FAST_STEP_PERIODS / hertz
     stop = 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, cells=STANDARD_CELLS, method=f".option method={method}", range=range_, code=code,
+                                root=ROOT, cells=STANDARD_CELLS, options=".option trtol=1" if slow else "", range=range_, code=code,
                                 calon=calon, ohms=ohms,
-                                step=f"{(FAST_STEP_PERIODS if hertz > GEAR_BELOW_HZ else STEP_PERIODS) / hertz:.3e}", stop=f"{stop:.3e}"))
+                                step=f"{step:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)

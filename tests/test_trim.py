@@ -39,14 +39,14 @@ def test_linearity_point_that_fails_still_stops_the_bench(monkeypatch):
         trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
 
 
-def test_points_below_2_mhz_run_under_gear(monkeypatch, tmp_path):
+def test_points_below_2_mhz_step_at_1_ns_with_a_tight_trtol(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
-    methods = {}
+    decks = {}
     for name, hertz in (("slow", 0.5e6), ("fast", 4.5e6)):
         with pytest.raises(MeasureError):
             trim.simulate(tmp_path, name, 2, 16, 0, 1e6, hertz)
-        methods[name] = (tmp_path / f"{name}.sp").read_text()
-    assert ".option method=gear" in methods["slow"] and "method=trap" not in methods["slow"]
-    assert ".option method=trap" in methods["fast"]
+        decks[name] = (tmp_path / f"{name}.sp").read_text()
+    assert ".option trtol=1" in decks["slow"] and "\ntran 1.000e-09 " in decks["slow"]
+    assert "trtol" not in decks["fast"] and "\ntran 1.481e-10 " in decks["fast"]

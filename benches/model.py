@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+"""Block decks of the converter at one corner and sample, the model built from them, and the
+calibration logic in Icarus against the model's oscillator."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "model"))
+from measure import CAL_HZ, MeasureError, error_pct, read_columns, rising_edges  # noqa: E402
+from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
+                       Timer, delay_from, least, resolution_pct)
+
+DECKS = HERE / "model"
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CODES = 32
+# frequencies of the delay table beyond both band ends and at the calibration point, each reached
+# on range 2 at code 16 by a film chosen from the calibration point's current
+DELAY_HZ = (0.37e6, 0.9e6, 2.2e6, CAL_HZ, 6.5e6)
+# a transient holds the rest of capb's first ramp, then the half-periods of capa and capb that are
+# measured, with a quarter to spare for the delay and for mismatch between the two comparators
+DELAY_HALVES = 3.0
+DELAY_STEPS = 200
+# films of each range in units of R0: the decade ends, mid-decade and beyond both band ends
+RANGE_POINTS = (0.75, 1.0, 1.78, 3.16, 5.62, 10.0, 13.3, 18.0)
+LEAKAGE_POINT = 10.0
+LOGIC_BENCH = [ROOT / "benches/logic/cal_time_tb.sv", ROOT / "benches/logic/oscillator_model.sv"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+DELAY_POINT = """
+* film {ohms:.6g} ohm
+alter vlog dc = {log:.9f}
+alter rq = 1
+alter rqb = 1
+alter rcapa = 1m
+alter rcapb = 1m
+op
+let current_{index} = i(vcapa)
+print current_{index}
+alter rq = 1e15
+alter rqb = 1e15
+alter rcapa = 1e15
+alter rcapb = 1e15
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+wrdata delay_{index}.dat v(xdut.cha) v(xdut.chb)
+destroy all
+"""
+
+RANGE_POINT = """
+alter vrange dc = {range}
+alter vlog dc = {log:.9f}
+op
+let {name}_current = i(vcapa)
+let {name}_film = v(sensor)
+let {name}_tap = v(xdut.vset)
+let {name}_reference = v(vref)
+let {name}_leakage = @m.xdut.xtimer.xmresa.msky130_fd_pr__nfet_01v8[id]
+print {name}_current {name}_film {name}_tap {name}_reference {name}_leakage
+destroy all
+"""
+RANGE_TERMS = ("current", "film", "tap", "reference", "leakage")
+
+RANGE_NOISE = """
+alter vrange dc = {range}
+alter rsensor = {ohms:.6g}
+noise v(senseout) vreference dec 10 10 100meg
+setplot previous
+wrdata noise_{range}.dat onoise_spectrum
+alter rsensor = 1e15
+"""
+
+
+class Figures:
+    """Figures in the order they are printed; one that cannot be had is left out and marks the run failed."""
+
+    def __init__(self):
+        self.failed = []
+
+    def put(self, name, compute, digits=4):
+        try:
+            value = compute()
+        except (MeasureError, ModelError, ZeroDivisionError, ValueError) as error:
+            self.failed.append(f"{name}: {error}")
+            return None
+        if not math.isfinite(value):
+            self.failed.append(f"{name}: not finite")
+            return None
+        print(f"{name} = {value:.{digits}f}")
+        return value
+
+
+def fill(template, **values):
+    """A deck template with each @NAME@ replaced; a placeholder left over is a fault of the template."""
+    text = (DECKS / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name.upper()}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise MeasureError(f"{template} has no value for {', '.join(left)}")
+    return text
+
+
+def common():
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
+            "cells": STANDARD_CELLS}
+
+
+def run_deck(folder, name, text):
+    """Run one deck with ngspice and return what it printed; a failed run or a reported error is refused.
+
+    Messages go to a file of their own, because on a shared stream they can land inside a printed number.
+    """
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log, messages = folder / f"{name}.log", folder / f"{name}.messages"
+    with open(log, "w") as out, open(messages, "w") as notes:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=notes)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    printed_text = log.read_text(errors="replace")
+    bad = [line for line in (printed_text + messages.read_text(errors="replace")).splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line
+           or "Timestep too small" in line]
+    if bad:
+        raise MeasureError(f"{deck.name}: {bad[0].strip()}")
+    return printed_text
+
+
+def printed(text, names):
+    """The values a deck printed as 'name = number', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(rf"\s*(\w+) = (\S+)\s*", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise MeasureError(f"{match[1]} was printed twice")
+            if not re.fullmatch(NUMBER, match[2]):
+                raise MeasureError(f"{match[1]} is not a number: {match[2]}")
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise MeasureError("a printed value is not finite")
+    return found
+
+
+def table(path, count, rows):
+    """A wrdata file of `count` signals over one shared sweep, as (sweep, [values...]) rows."""
+    columns = read_columns(path, count)
+    sweep = columns[0]
+    if any(columns[2 * index] != sweep for index in range(count)):
+        raise MeasureError(f"{path}: the signals do not share one sweep")
+    if len(sweep) != rows:
+        raise MeasureError(f"{path} holds {len(sweep)} points where {rows} were expected")
+    return sweep, [columns[2 * index + 1] for index in range(count)]
+
+
+def balance(points):
+    """Input at which a comparator's first stage balances, from (input, output difference) points
+    of which two adjacent ones must bracket the balance."""
+    points = sorted(points)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 >= 0 >= y1 and y0 != y1:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    raise MeasureError(f"no balance between {points[0][0]:.4f} V and {points[-1][0]:.4f} V")
+
+
+def calibration_terms(folder, text):
+    """Trim codes at the calibration point, both capacitors and both comparator thresholds."""
+    codes, (current, pin, tap, threshold, reference, leakage) = table(folder / "calibration_codes.dat", 6, CODES)
+    if [round(code) for code in codes] != list(range(CODES)):
+        raise MeasureError("the code sweep did not step 0 to 31")
+    if min(current) <= 0 or min(pin) <= 0:
+        raise MeasureError("a code gave no capacitor current or no test pin voltage")
+    names = ["c_charging_a", "c_reset_b", "c_charging_b", "c_reset_a", "balance_low_level", "balance_high_level"]
+    names += [f"balance_{side}_{place}" for side in "ab" for place in ("low", "high", "level", "middle")]
+    values = printed(text, names)
+    ratio = [(i + leak) / (v / CAL_OHMS) for i, leak, v in zip(current, leakage, pin)]
+    calibration = Calibration(ratio=ratio, residue=[v / r - 1 for v, r in zip(pin, tap)], leakage=list(leakage),
+                              tap=tap[16] / reference[16])
+    thresholds = tuple(balance([(values["balance_low_level"], values[f"balance_{side}_low"]),
+                                (values[f"balance_{side}_level"], values[f"balance_{side}_middle"]),
+                                (values["balance_high_level"], values[f"balance_{side}_high"])]) for side in "ab")
+    reset = (values["c_reset_a"], values["c_reset_b"])
+    charging = (values["c_charging_a"], values["c_charging_b"])
+    if not all(0 < c < 10e-12 for c in (*reset, *charging)) or not all(r < c for r, c in zip(reset, charging)):
+        raise MeasureError(f"capacitances out of their place: reset {reset}, charging {charging}")
+    return calibration, reference[16], threshold[16], reset, charging, thresholds
+
+
+def falling_edges(times, values, level):
+    return rising_edges(times, [-value for value in values], -level)
+
+
+def measured_halves(path, supply):
+    """The half-periods of capa and capb that follow capb's first hand-over, each from one capacitor's
+    hand-over (its phase falling) to the other's, with the other connected in between."""
+    times, cha, times_b, chb = read_columns(path, 2)
+    if times != times_b:
+        raise MeasureError(f"{path}: the phases do not share one time axis")
+    level = supply / 2
+    edges = {name: (rising_edges(times, phase, level), falling_edges(times, phase, level))
+             for name, phase in (("a", cha), ("b", chb))}
+    if not edges["b"][1]:
+        raise MeasureError(f"{path}: capb never handed over")
+    moments = [edges["b"][1][0]]
+    for name in "ab":
+        connects, hands = (
+            [edge for edge in found if edge > moments[-1]] for found in edges[name])
+        if not connects or not hands or connects[0] > hands[0]:
+            raise MeasureError(f"{path}: cap{name} was not charged and handed on within the run")
+        moments.append(hands[0])
+    return moments[1] - moments[0], moments[2] - moments[1]
+
+
+def delay_films(converter):
+    """Films that put range 2 at code 16 at each frequency of the delay table, from the calibration
+    point's current and the test pin standing in for the film."""
+    ideal = converter.calibration_current(16) / (2 * converter.timer.charge)
+    return [CAL_OHMS * ideal / hertz for hertz in DELAY_HZ]
+
+
+def delay_deck(films):
+    points = []
+    for index, (ohms, hertz) in enumerate(zip(films, DELAY_HZ)):
+        half = 1 / (2 * hertz)
+        points.append(DELAY_POINT.format(index=index, ohms=ohms, log=math.log10(ohms), step=half / DELAY_STEPS,
+                                         stop=DELAY_HALVES * half))
+    return fill("delay.sp", points="".join(points), **common())
+
+
+def delay_table(folder, text, timer, supply, count=len(DELAY_HZ)):
+    """Loop delay against slope, from each measured period and its dc charging current."""
+    currents = printed(text, [f"current_{index}" for index in range(count)])
+    slopes, delays = [], []
+    for index in range(count):
+        current = currents[f"current_{index}"]
+        if current <= 0:
+            raise MeasureError(f"no charging current in delay run {index}")
+        period = sum(measured_halves(folder / f"delay_{index}.dat", supply))
+        delays.append(delay_from(current / (2 * timer.charge), 1 / period))
+        slopes.append(timer.slope(current))
+    return Delay(slopes=slopes, delays=delays)
+
+
+def point_name(range_, index):
+    return f"r{range_}p{index}"
+
+
+def ranges_deck(code):
+    points, noises = [], []
+    for range_ in range(4):
+        for index, multiple in enumerate(RANGE_POINTS):
+            points.append(RANGE_POINT.format(range=range_, log=math.log10(multiple * DECADE_START[range_]),
+                                             name=point_name(range_, index)))
+        noises.append(RANGE_NOISE.format(range=range_, ohms=LEAKAGE_POINT * DECADE_START[range_]))
+    return fill("ranges.sp", code=code, points="".join(points), noise="".join(noises), **common())
+
+
+def range_terms(text):
+    """Each range's mirror ratio and residue over its films, its tap ratio and its leakage at 10 R0."""
+    names = [f"{point_name(range_, index)}_{term}" for range_ in range(4) for index in range(len(RANGE_POINTS))
+             for term in RANGE_TERMS]
+    values = printed(text, names)
+    ranges, currents = [], []
+    place = RANGE_POINTS.index(LEAKAGE_POINT)
+    for range_ in range(4):
+        ohms = [multiple * DECADE_START[range_] for multiple in RANGE_POINTS]
+        current, film, tap, reference, leakage = ([values[f"{point_name(range_, index)}_{term}"]
+                                                    for index in range(len(RANGE_POINTS))] for term in RANGE_TERMS)
+        if min(current) <= 0 or min(film) <= 0 or min(tap) <= 0:
+            raise MeasureError(f"range {range_} gave no capacitor current or no film voltage at some film")
+        ratio = [(i + leak) / (v / r) for i, leak, v, r in zip(current, leakage, film, ohms)]
+        ranges.append(Range(ohms=ohms, ratio=ratio, residue=[v / t - 1 for v, t in zip(film, tap)],
+                            tap=tap[place] / reference[place], leakage=leakage[place]))
+        currents.append(current[place])
+    return ranges, currents
+
+
+def spectrum(path):
+    frequencies, values = read_columns(path, 1)
+    return frequencies, values
+
+
+def comparator_spectrum(folder):
+    """The comparator's output noise referred to its input by its low-frequency gain, so that the
+    roll-off of its first stage bounds the band."""
+    frequencies, output, frequencies_in, referred = read_columns(folder / "comparator_noise.dat", 2)
+    if frequencies != frequencies_in or min(output) <= 0 or min(referred) <= 0:
+        raise MeasureError("comparator noise is garbled")
+    gain = output[0] / referred[0]
+    return frequencies, [each / gain for each in output]
+
+
+def logic_time(folder, converter):
+    """Done time, code and err of the calibration logic in Icarus against the model's period at every code."""
+    missing = [path for path in (HERE / "logic.py", *LOGIC_BENCH) if not path.is_file()]
+    if missing:
+        raise MeasureError(f"{', '.join(str(path.relative_to(ROOT)) for path in missing)} not found")
+    from logic import compile_design
+    periods = folder / "periods_ps.txt"
+    periods.write_text("".join(f"{round(converter.period(code) * 1e12)}\n" for code in range(CODES)))
+    image = compile_design(folder, "cal_time", LOGIC_BENCH)
+    done = subprocess.run(["vvp", "-n", str(image), f"+periods={periods}"], capture_output=True, text=True, cwd=folder)
+    (folder / "cal_time.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"the logic bench stopped with code {done.returncode}, see {folder / 'cal_time.log'}")
+    found = {}
+    for name in ("done_us", "code", "err"):
+        values = re.findall(rf"(?m)^\s*{name}\s*=\s*({NUMBER})\s*$", done.stdout)
+        if len(values) != 1:
+            raise MeasureError(f"the logic bench printed {len(values)} values of {name}, one was expected")
+        found[name] = float(values[0])
+    return found
+
+
+def calibrated_model(folder, supply):
+    """The model from the calibration and delay decks, the search run on it, and the ranges measured
+    at the code it picked. Returns (converter, steps, err, capacitor current at 10 R0 of each range, vth)."""
+    calibration, vref, vth, reset, charging, thresholds = calibration_terms(
+        folder, run_deck(folder, "calibration", fill("calibration.sp", **common())))
+    timer = Timer(reset=reset, charging=charging, threshold=thresholds, delay=None)
+    converter = Converter(vref=vref, timer=timer, calibration=calibration)
+    text = run_deck(folder, "delay", delay_deck(delay_films(converter)))
+    timer.delay = delay_table(folder, text, timer, supply)
+    code, steps, err = converter.search()
+    converter.ranges, currents = range_terms(run_deck(folder, "ranges", ranges_deck(code)))
+    converter.code = code
+    return converter, steps, err, currents, vth
+
+
+def print_terms(converter, vth):
+    timer, vref = converter.timer, converter.vref
+    print(f"tap_ratio_vth = {vth / vref:.6f}")
+    for range_, measured in enumerate(converter.ranges):
+        print(f"tap_ratio_r{range_} = {measured.tap:.6f}")
+        print(f"leakage_pa_r{range_} = {measured.leakage * 1e12:.3f}")
+    for side, c_reset, c_charging, level in zip("ab", timer.reset, timer.charging, timer.threshold):
+        print(f"c_{side}_pf = {c_reset * 1e12:.4f}")
+        print(f"c_{side}_steering_pf = {(c_charging - c_reset) * 1e12:.4f}")
+        print(f"threshold_{side}_offset_mv = {(level - vth) * 1e3:.3f}")
+    for hertz, slope, value in zip(DELAY_HZ, timer.delay.slopes, timer.delay.delays):
+        label = f"{hertz / 1e6:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+        print(f"ramp_mv_per_ns_{label}mhz = {slope / 1e6:.3f}")
+        print(f"delay_ns_{label}mhz = {value * 1e9:.3f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    figures = Figures()
+
+    converter, steps, err, currents, vth = calibrated_model(folder, float(os.environ["SIGNOFF_VDD"]))
+    code, timer = converter.code, converter.timer
+    print_terms(converter, vth)
+    for trial, ticks in steps:
+        print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")
+    print(f"model_code = {code}")
+    print(f"model_search_err = {int(err)}")
+    figures.put("model_cal_error_pct", lambda: error_pct(converter.calibration_frequency(code), CAL_HZ), 3)
+    figures.put("untrimmed_error_pct", lambda: abs(converter.untrimmed_error_pct()), 3)
+
+    def overlaps():
+        found = converter.overlaps(code)
+        for lower, (value, bound) in enumerate(found):
+            print(f"overlap_pct_r{lower}{lower + 1} = {value:.3f}")
+            if bound:
+                print(f"ranges {lower} and {lower + 1}: a band end lies beyond the measured films, so this overlap "
+                      "is a lower bound")
+        return least(value for value, _ in found)
+
+    figures.put("overlap_pct", overlaps, 3)
+
+    def resolution():
+        comparator = comparator_spectrum(folder)
+        found = []
+        for range_ in range(4):
+            hertz = converter.frequency(range_, LEAKAGE_POINT * DECADE_START[range_], code)
+            value = resolution_pct(hertz, currents[range_], timer.slope(currents[range_]), sum(timer.threshold) / 2,
+                                   spectrum(folder / f"noise_{range_}.dat"), comparator)
+            print(f"resolution_pct_r{range_} = {value:.5f}")
+            found.append(value)
+        print("resolution is an estimate from .noise at the held operating point, which has no periodic noise")
+        return max(found)
+
+    figures.put("resolution_pct", resolution, 5)
+
+    def calibration_time():
+        found = logic_time(folder, converter)
+        print(f"logic_code = {found['code']:.0f}")
+        print(f"logic_err = {found['err']:.0f}")
+        if round(found["code"]) != code:
+            figures.failed.append(f"the logic picked code {found['code']:.0f} where the model's search picked {code}")
+        return found["done_us"]
+
+    figures.put("cal_done_us", calibration_time, 3)
+    print(f"model_cpu_s = {cpu_seconds():.1f}")
+
+    if figures.failed:
+        sys.exit("model: " + "; ".join(figures.failed))
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it waited for."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ModelError) as failure:
+        sys.exit(f"model: {failure}")

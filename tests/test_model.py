@@ -1,0 +1,335 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import dialrange  # noqa: E402
+import model as bench  # noqa: E402
+from dialrange import (Calibration, Converter, Delay, ModelError, Range, Timer, allan_variance, delay_from,  # noqa: E402
+                       least, resolution_pct, solve_frequency)
+from measure import MeasureError, worst  # noqa: E402
+
+RATIOS = (0.1, 0.5, 2.5, 12.5)
+LEVELS = (0.05, 0.1, 0.2, 0.4)
+VREF = 1.2
+
+
+def ideal_timer(capacitance=1e-12, threshold=0.5, delay=0.0):
+    return Timer(reset=(capacitance, capacitance), charging=(capacitance, capacitance),
+                 threshold=(threshold, threshold), delay=Delay(slopes=[1e4, 1e8], delays=[delay, delay]))
+
+
+def ideal_converter(timer=None, scale=1.0):
+    """Every range at its nominal ratio and film voltage, so that f = 5 MHz R0 / R at code 16."""
+    ranges = []
+    for range_, (ratio, level) in enumerate(zip(RATIOS, LEVELS)):
+        ohms = [multiple * dialrange.DECADE_START[range_] for multiple in bench.RANGE_POINTS]
+        ranges.append(Range(ohms=ohms, ratio=[scale * ratio] * len(ohms), residue=[0.0] * len(ohms),
+                            tap=level / VREF, leakage=0.0))
+    trim = [1 + (code - 16) * 0.015 for code in range(32)]
+    calibration = Calibration(ratio=[2.5 * each for each in trim], residue=[0.0] * 32, leakage=[0.0] * 32,
+                              tap=0.2 / VREF)
+    return Converter(vref=VREF, timer=timer or ideal_timer(), calibration=calibration, ranges=ranges, code=16)
+
+
+def test_nominal_terms_give_five_mhz_at_the_decade_start():
+    converter = ideal_converter()
+    for range_ in range(4):
+        assert converter.frequency(range_, dialrange.DECADE_START[range_], 16) == pytest.approx(5e6, rel=1e-9)
+
+
+def test_doubled_capacitor_halves_the_frequency():
+    single = ideal_converter(ideal_timer(1e-12)).frequency(2, 316e3, 16)
+    double = ideal_converter(ideal_timer(2e-12)).frequency(2, 316e3, 16)
+    assert double == pytest.approx(single / 2, rel=1e-12)
+
+
+def test_doubled_mirror_ratio_doubles_the_frequency_without_delay():
+    single = ideal_converter().frequency(1, 31.6e3, 16)
+    double = ideal_converter(scale=2.0).frequency(1, 31.6e3, 16)
+    assert double == pytest.approx(2 * single, rel=1e-12)
+
+
+def test_delay_of_a_quarter_period_leaves_two_thirds():
+    # f (1 + 2 f t_d) = f0 with t_d = 1 / (4 f) gives f = f0 / 1.5
+    ideal = 3e6
+    delay = 1 / (4 * (ideal / 1.5))
+    assert solve_frequency(ideal, delay) == pytest.approx(2e6, rel=1e-12)
+    assert delay_from(ideal, 2e6) == pytest.approx(delay, rel=1e-12)
+
+
+def test_delay_slows_the_converter_by_the_computed_fraction():
+    fast = ideal_converter().frequency(2, 100e3, 16)
+    slow = ideal_converter(ideal_timer(delay=1 / (4 * fast / 1.5))).frequency(2, 100e3, 16)
+    assert slow == pytest.approx(fast / 1.5, rel=1e-9)
+
+
+def test_trim_scales_the_ranges_by_the_calibration_point():
+    converter = ideal_converter()
+    assert converter.frequency(3, 3.16e6, 26) / converter.frequency(3, 3.16e6, 16) == pytest.approx(1.15, rel=1e-12)
+
+
+def test_leakage_subtracts_from_the_capacitor_current():
+    converter = ideal_converter()
+    clean = converter.frequency(2, 1e6, 16)
+    converter.ranges[2].leakage = 0.05e-6
+    assert converter.frequency(2, 1e6, 16) == pytest.approx(clean * 0.9, rel=1e-9)
+
+
+def test_ideal_neighbours_share_41p7_percent():
+    found = ideal_converter().overlaps(16)
+    assert [value for value, _ in found] == pytest.approx([100 * (1.25 - 1 / 1.2)] * 3, abs=1e-6)
+    assert found[0][0] == pytest.approx(41.667, abs=1e-3)
+    assert not any(bound for _, bound in found)
+
+
+def test_gain_offset_between_neighbours_narrows_the_overlap():
+    converter = ideal_converter()
+    converter.ranges[1].ratio = [each * 1.05 for each in converter.ranges[1].ratio]
+    overlaps = [value for value, _ in converter.overlaps(16)]
+    # range 1 reads 5% high, so its band moves up in resistance, away from range 0 and into range 2
+    assert overlaps[0] == pytest.approx(100 * (1.25 - 1.05 / 1.2), abs=1e-6)
+    assert overlaps[1] == pytest.approx(100 * (1.25 * 1.05 - 1 / 1.2), abs=1e-6)
+
+
+def test_range_reading_half_leaves_a_gap_and_a_bound():
+    # range 1 at half its gain, as with its tap select on the range 0 tap
+    converter = ideal_converter()
+    converter.ranges[1].ratio = [each / 2 for each in converter.ranges[1].ratio]
+    (low, bounded), (high, exact), _ = converter.overlaps(16)
+    assert bounded and not exact
+    assert high == pytest.approx(100 * (1.25 / 2 - 1 / 1.2), abs=1e-6)
+    # the top of range 1 lies below its lowest film, so the overlap with range 0 is at least the bound
+    assert low <= 100 * (1.25 - 0.5 / 1.2) + 1e-9
+
+
+def test_range_far_beyond_its_films_fails():
+    converter = ideal_converter()
+    converter.ranges[1].ratio = [each * 40 for each in converter.ranges[1].ratio]
+    with pytest.raises(ModelError):
+        converter.overlaps(16)
+
+
+def test_least_overlap_is_picked_in_both_orders():
+    assert least([42.0, 12.5, 30.0]) == 12.5
+    assert least([30.0, 12.5, 42.0]) == 12.5
+    assert least([-3.0, 5.0]) == -3.0
+    with pytest.raises(ModelError):
+        least([])
+
+
+def test_worst_error_keeps_its_sign_in_both_orders():
+    assert worst([0.2, -0.7, 0.5]) == -0.7
+    assert worst([0.5, -0.7, 0.2]) == -0.7
+    assert worst([-0.2, 0.9]) == 0.9
+
+
+def test_search_finds_the_code_nearest_the_calibration_frequency():
+    converter = ideal_converter()
+    # 8% slow at code 16: code 21 counts 353 ticks and code 22 counts 348, so 21 is nearer 352
+    converter.calibration.ratio = [each / 1.08 for each in converter.calibration.ratio]
+    code, steps, err = converter.search()
+    assert (code, err) == (21, False)
+    assert [trial for trial, _ in steps] == [16, 24, 20, 22, 21]
+
+
+def test_untrimmed_error_of_a_slow_part_is_negative():
+    converter = ideal_converter()
+    converter.calibration.ratio = [each * 0.9 for each in converter.calibration.ratio]
+    assert converter.untrimmed_error_pct() == pytest.approx(100 * (0.9 * 5e6 / 1.1 / 4.545e6 - 1), rel=1e-9)
+
+
+def test_delay_is_linear_in_the_inverse_slope():
+    # a threshold 2 mV low shows as -2 mV / slope, which the table must carry between its points
+    table = Delay(slopes=[0.4e6, 6e6], delays=[-2e-3 / 0.4e6 + 1e-9, -2e-3 / 6e6 + 1e-9])
+    assert table.at(1.5e6) == pytest.approx(-2e-3 / 1.5e6 + 1e-9, rel=1e-12)
+    assert table.at(0.1e6) == pytest.approx(-2e-3 / 0.1e6 + 1e-9, rel=1e-9)
+    with pytest.raises(ModelError):
+        table.at(0.0)
+
+
+def test_interpolation_reaches_one_interval_and_no_further():
+    assert dialrange.interpolate(3.0, [1.0, 2.0], [10.0, 20.0]) == pytest.approx(30.0)
+    with pytest.raises(ModelError):
+        dialrange.interpolate(3.5, [1.0, 2.0], [10.0, 20.0])
+    with pytest.raises(ModelError):
+        dialrange.interpolate(1.5, [2.0, 1.0], [10.0, 20.0])
+    with pytest.raises(ModelError):
+        dialrange.interpolate(1.5, [1.0, 2.0], [10.0, math.nan])
+
+
+def test_allan_variance_of_white_and_flicker_noise():
+    frequencies = [10 ** (step / 10) for step in range(0, 100)]
+    white = allan_variance(frequencies, [1e-12] * len(frequencies), gate=1e-3)
+    assert white == pytest.approx(1e-12 / (2 * 1e-3), rel=0.01)
+    flicker = allan_variance(frequencies, [1e-12 / each for each in frequencies], gate=1e-3)
+    assert flicker == pytest.approx(2 * math.log(2) * 1e-12, rel=0.01)
+
+
+def test_resolution_without_noise_is_one_clock_tick_in_the_gate():
+    quiet = ([1.0, 1e9], [1e-30, 1e-30])
+    assert resolution_pct(1e6, 1e-6, 1e6, 0.5, quiet, quiet) == pytest.approx(100 / (50e6 * 1e-3), rel=1e-6)
+
+
+def test_white_current_noise_sets_the_resolution():
+    # 1 pA/sqrt(Hz) on 1 uA is 1e-12 /Hz of fractional frequency, 5e-10 over a 1 ms gate
+    frequencies = [10 ** (step / 10) for step in range(0, 90)]
+    noisy = (frequencies, [1e-12] * len(frequencies))
+    quiet = ([1.0, 1e9], [1e-30, 1e-30])
+    expected = 100 * math.sqrt((1 / 50e3) ** 2 + 1e-12 / 2e-3)
+    assert resolution_pct(1e6, 1e-6, 1e6, 0.5, noisy, quiet) == pytest.approx(expected, rel=0.01)
+
+
+def test_printed_values_are_read_once_each():
+    text = "Note: something\nc_reset_a = 1.054300e-12\nbalance_a_low = 3.2963581000e-03\n"
+    assert bench.printed(text, ["c_reset_a", "balance_a_low"]) == {"c_reset_a": 1.0543e-12,
+                                                                    "balance_a_low": 3.2963581e-3}
+
+
+@pytest.mark.parametrize("text", ["c_reset_a = 1.05e-12\n",
+                                  "c_reset_a = 1.05e-12\nbalance_a_low = 3.2.1\n",
+                                  "c_reset_a = 1.05e-12\nbalance_a_low = 1e-3\nbalance_a_low = 2e-3\n",
+                                  "c_reset_a = nan\nbalance_a_low = 1e-3\n"])
+def test_missing_or_garbled_values_fail(text):
+    with pytest.raises(MeasureError):
+        bench.printed(text, ["c_reset_a", "balance_a_low"])
+
+
+def write_codes(folder, rows):
+    lines = []
+    for code in range(rows):
+        values = [4.5e-6, 0.196, 0.1997, 0.4992, 1.198, 3e-14]
+        lines.append(" ".join(f"{code} {value}" for value in values))
+    (folder / "calibration_codes.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_code_sweep_short_of_a_code_fails(tmp_path):
+    write_codes(tmp_path, 31)
+    with pytest.raises(MeasureError):
+        bench.calibration_terms(tmp_path, "")
+
+
+def test_code_sweep_without_its_capacitances_fails(tmp_path):
+    write_codes(tmp_path, 32)
+    with pytest.raises(MeasureError):
+        bench.calibration_terms(tmp_path, "c_reset_a = 1.05e-12\n")
+
+
+def test_garbled_code_sweep_fails(tmp_path):
+    write_codes(tmp_path, 32)
+    text = (tmp_path / "calibration_codes.dat").read_text().replace("0.196", "0.19x", 1)
+    (tmp_path / "calibration_codes.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        bench.calibration_terms(tmp_path, "")
+
+
+def write_phases(path, edges):
+    """cha and chb from (time, cha, chb) corners, sampled finely."""
+    rows = []
+    for index in range(len(edges) - 1):
+        (t0, a0, b0), (t1, a1, b1) = edges[index], edges[index + 1]
+        for step in range(10):
+            share = step / 10
+            time = t0 + share * (t1 - t0)
+            rows.append(f"{time:.6e} {a0 + share * (a1 - a0):.6f} {time:.6e} {b0 + share * (b1 - b0):.6f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_halves_run_from_one_handover_to_the_next(tmp_path):
+    path = tmp_path / "delay_0.dat"
+    write_phases(path, [(0, 0, 1.8), (100e-9, 0, 1.8), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 1.8, 0),
+                        (300e-9, 1.8, 0), (301e-9, 0, 0), (302e-9, 0, 0), (303e-9, 0, 1.8), (520e-9, 0, 1.8),
+                        (521e-9, 0, 0), (530e-9, 0, 0)])
+    assert bench.measured_halves(path, 1.8) == pytest.approx((200e-9, 220e-9), rel=1e-6)
+
+
+def test_halves_without_the_second_handover_fail(tmp_path):
+    path = tmp_path / "delay_0.dat"
+    write_phases(path, [(0, 0, 1.8), (100e-9, 0, 1.8), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 1.8, 0),
+                        (300e-9, 1.8, 0), (301e-9, 0, 0), (310e-9, 0, 0)])
+    with pytest.raises(MeasureError):
+        bench.measured_halves(path, 1.8)
+
+
+def test_halves_with_the_phases_swapped_fail(tmp_path):
+    path = tmp_path / "delay_0.dat"
+    write_phases(path, [(0, 1.8, 0), (100e-9, 1.8, 0), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 0, 1.8),
+                        (300e-9, 0, 1.8), (301e-9, 0, 0), (310e-9, 0, 0)])
+    with pytest.raises(MeasureError):
+        bench.measured_halves(path, 1.8)
+
+
+def test_delay_table_of_an_ideal_timer_is_zero(tmp_path):
+    current, capacitance, threshold = 1e-6, 1e-12, 0.5
+    half = capacitance * threshold / current
+    write_phases(tmp_path / "delay_0.dat", [(0, 0, 1.8), (10e-9, 0, 1.8), (10.001e-9, 0, 0), (10.002e-9, 1.8, 0),
+                                            (10e-9 + half, 1.8, 0), (10.001e-9 + half, 0, 0),
+                                            (10.002e-9 + half, 0, 1.8), (10e-9 + 2 * half, 0, 1.8),
+                                            (10.001e-9 + 2 * half, 0, 0), (20e-9 + 2 * half, 0, 0)])
+    timer = ideal_timer(capacitance, threshold)
+    timer.charging = (1.4e-12, 1.4e-12)
+    table = bench.delay_table(tmp_path, "current_0 = 1e-06\n", timer, 1.8, count=1)
+    assert table.delays[0] == pytest.approx(0.0, abs=1e-12)
+    assert table.slopes[0] == pytest.approx(current / 1.4e-12)
+
+
+def test_delay_films_put_range_2_at_each_frequency():
+    films = bench.delay_films(ideal_converter())
+    # code 16 reads 4.545 MHz at 110 kOhm, and the film scales as 1/f
+    assert films[3] == pytest.approx(110e3 * 5e6 / 1.1 / 4.545e6, rel=1e-9)
+    assert films[0] / films[4] == pytest.approx(6.5 / 0.37, rel=1e-9)
+
+
+def test_template_with_a_missing_value_fails():
+    with pytest.raises(MeasureError):
+        bench.fill("ranges.sp", code=16, points="", noise="")
+
+
+def test_balance_is_found_between_the_bracketing_points():
+    points = [(0.46, 0.04), (0.515, -0.002), (0.54, -0.04)]
+    assert bench.balance(points) == pytest.approx(0.46 + 0.055 * 0.04 / 0.042, rel=1e-12)
+    assert bench.balance(list(reversed(points))) == pytest.approx(0.46 + 0.055 * 0.04 / 0.042, rel=1e-12)
+    with pytest.raises(MeasureError):
+        bench.balance([(0.46, 0.04), (0.5, 0.01), (0.54, 0.002)])
+
+
+def range_text(skip=None):
+    lines = []
+    for range_ in range(4):
+        for index, multiple in enumerate(bench.RANGE_POINTS):
+            ohms = multiple * dialrange.DECADE_START[range_]
+            values = {"current": RATIOS[range_] * LEVELS[range_] / ohms, "film": LEVELS[range_],
+                      "tap": LEVELS[range_], "reference": VREF, "leakage": 0.0}
+            for term, value in values.items():
+                name = f"{bench.point_name(range_, index)}_{term}"
+                if name != skip:
+                    lines.append(f"{name} = {value:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_range_points_give_the_nominal_ratios():
+    ranges, currents = bench.range_terms(range_text())
+    assert [each.ratio[0] for each in ranges] == pytest.approx(list(RATIOS), rel=1e-9)
+    assert [each.tap for each in ranges] == pytest.approx([level / VREF for level in LEVELS], rel=1e-9)
+    assert currents[2] == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_range_point_without_a_value_fails():
+    with pytest.raises(MeasureError):
+        bench.range_terms(range_text(skip="r3p7_film"))
+
+
+def test_comparator_noise_counts_within_its_band_only():
+    quiet = ([1.0, 1e10], [1e-30, 1e-30])
+    beyond = ([1e9, 1e10], [1e-6, 1e-6])
+    within = ([1e6, 1e8], [1e-6, 1e-6])
+    count = 100 / (50e6 * 1e-3)
+    assert resolution_pct(1e6, 1e-6, 1e6, 0.5, quiet, beyond) == pytest.approx(count, rel=1e-6)
+    # 1 uV/sqrt(Hz) over 99 MHz is 9.95 mV, 9.95 ns at 1 mV/ns, on 2000 crossings of 1 ms
+    crossing = math.sqrt(1e-12 * (1e8 - 1e6)) / 1e6
+    expected = 100 * math.sqrt((count / 100) ** 2 + 2 * 1e6 * 1e-3 * crossing ** 2 / 1e-6)
+    assert resolution_pct(1e6, 1e-6, 1e6, 0.5, quiet, within) == pytest.approx(expected, rel=1e-3)
