@@ -54,7 +54,7 @@ Findings on the plan
      - medium
      - With no oscillation the search waits for two edges before its timeout starts, so it hangs with the clock running.
      - The timeout starts when the trial bit is set and covers the skipped cycles. A timed-out step counts as slow and sets err.
-     - not yet built (calibration logic and its bench); the search in the trim bench, in Python, counts a step that outlasts 1023 ticks as slow and sets err (unit tests of the search)
+     - logic bench in Icarus (no oscillation: done and err within a bounded time and the clock stopped; the first timed-out step ends exactly 2 + 256 + 1023 clocks after release), row logic_bench; unit tests of the Python search
    * - R9
      - medium
      - Both capacitors above threshold assert S = R = 1, both NOR outputs fall, and no capacitor charges.
@@ -182,9 +182,9 @@ The first whole circuit was read as at a design review, with private simulations
      - medium
      - A part whose mid-scale step is 3% keeps code 15 at -2.06% where code 16 reads +0.88%, which fails the 2% limit.
      - After the last bit the search chooses between the final code and the next one up by the count nearer 352, and counts code 0 again where it ends there.
-     - unit tests of the search (a 3% step in both orders, code 0, both ends); trim bench; make mismatch (not yet run on the present circuit, listed as pending). The logic's half waits for the logic.
+     - logic bench in Icarus (both 3% mid-scale steps, ties, code 0 recounted, both ends), row logic_bench; the trim bench runs the logic itself through d_cosim against the whole circuit (code 19 at tt, the same code as the Python search); unit tests of the search. make mismatch did not finish on the present trim bench and is listed as pending.
    * - R26
      - medium
      - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.
      - The comparator is designed and tested from 0.35 to 6.5 mV/ns, and the trim bench prints the band ends.
-     - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns; trim bench band_error_pct (0.88% at tt and 1.18% at ff_hot; at ss_cold the point at 12.5 MOhm on range 3 gave no reading and is listed as pending)
+     - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns, also at the four crossings (no runt or missed swap, doc/crossings.md); trim bench band_error_pct. The point at 12.5 MOhm on range 3 at ss_cold that gave no reading was an integration artefact (failure note on slow trim points), and the trim bench's points below 2 MHz now step at 1 ns at most. The model bench takes the loop delay against the ramp slope.

@@ -38,7 +38,7 @@ After calibration the host selects its range. The resistance follows from the fr
 | step | host action |
 |---|---|
 | power-up | hold the calibration logic in reset until the supply is up, then release it |
-| calibration | wait for done, which the specification asks by 80 us from the start of the supply ramp (not yet computed, because the model and the logic are not built) |
+| calibration | wait for done, which the model with the logic in Icarus gives at 53.7 us at tt, 55.0 us at ss_cold and 53.4 us at ff_hot from the start of the supply ramp (model bench, limit 80 us) |
 | range change | set the range pins, then wait before the next gate (table below) |
 | reading | count osc over a gate, and treat a reading outside 0.4 to 6 MHz as out of range |
 
@@ -53,6 +53,26 @@ The handover bench (`make handover`, schematic of the first circuit, trim code 1
 ### Faulty sensor
 
 A shorted sensor pin drives the film loop to its current limit, and the oscillator runs far above 6 MHz (70.6 MHz on range 0 and 162.7 MHz on range 3, drawing 1.87 mA from vdd). An open pin leaves the film current at zero, and osc stops high (no rising edge from 1 us to 4 us). The host must therefore read a frequency over 6 MHz, or no edge within its gate, as a sensor out of range. Both cases come from the pins bench (`signoff sim signoff/dialrange.toml pins --corner tt`, schematic cells with the extracted mirror).
+
+The calibration logic samples osc on its 50 MHz clock, so a shorted test pin during calibration is counted at its alias. At 70 MHz the alias rises with the code, the search ends at code 0 and err is set, but a part near 100 MHz (within about 5 MHz) could alias into the band and end at a mid code with err clear. The host must therefore check the frequency on its own counter after done, as it does for every reading.
+
+## Calibration logic
+
+dialrange_cal (rtl/dialrange_cal.sv) runs the search on a 50 MHz clock and drives the converter's control pins. A kit clock gate stops its clock once done, so nothing in the block toggles after calibration.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 50 MHz |
+| rst_n | in | asynchronous assert, synchronised release |
+| osc | in | from the converter, through a two-stage synchroniser |
+| range[1:0] | in | host range, static after done |
+| rsel[3:0] | out | one-hot, range 2 while calibrating, then range[1:0] |
+| trim[4:0] | out | 16 at reset, the picked code after done |
+| cal | out | high from reset until done |
+| done | out | search finished |
+| err | out | a step timed out, or the target lay beyond either end of the code range |
+
+The self-checking testbench in Icarus runs 55 searches around an oscillator model (a target at each code, a 3% mid-scale step, targets beyond either end, no oscillation, a 70 MHz shorted pin, reset in mid-search, range changes after done) and compares every step with the trim bench's Python search on the same counts. It reported no failure, and the reset test no unknown output (`signoff sim signoff/dialrange.toml logic`). Through the kit's OpenROAD flow on sky130hd the block has 736 cells (78 flip-flops and the clock gate) in 7,139 um2. With a 5% derate its worst setup slack is 9.97 ns at the slow corner and its worst hold slack 0.193 ns at the fast corner, with no routing violation or unrouted net (`python3 flow/run.py`, one run on the present RTL).
 
 ## Characteristics
 
@@ -73,7 +93,18 @@ The figures come from one sign-off run (`signoff run signoff/dialrange.toml` in 
 | film loop phase margin | worst of 17 points | 49.5 deg | 54.7 deg | 45.8 deg | 45 deg |
 | return ratio of the loop through vset | largest over 17 points | -12.6 dB | -13.9 dB | -11.4 dB | |
 
-At ss_cold the band end at 12.5 MOhm on range 3 (0.4 MHz) gave no reading: one period of 3995 ns stood among periods of 2497 ns, and the bench refuses a reading whose periods drift. The other seven band ends at that corner read within 1.13%. Whether the long period is a missed swap of the comparator at 0.4 mV/ns or an artefact of the trapezoidal rule at the bench's 4.2 ns step is not settled, and the case is on the pending list.
+Figures from the model come from the model bench (`signoff sim signoff/dialrange.toml model --corner C --samples 0`, block decks on the schematic cells and the extracted mirror) and the agree bench at tt. Period jitter and resolution are estimates from .noise.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| overlap of neighbouring ranges | worst pair, 0.4 to 6 MHz | 43.2% | 43.4% | 44.1% | at least 10% | model |
+| overlap under mismatch | 4 fixed-seed samples at ss_cold, 0 C and 70 C | | 36.3% to 43.0% | | at least 10% | model |
+| calibration done | from the start of the supply ramp | 53.7 us | 55.0 us | 53.4 us | 80 us | model with the logic |
+| error before calibration | code 16, 110 kOhm on range 2 | 4.54% | 14.20% | 7.05% | reported | model |
+| resolution, 1 ms reciprocal count | worst range and film | 0.011% | 0.014% | 0.012% | 0.1% (stretch) | model, estimate |
+| model against transistors | 0.4 to 6 MHz on range 2, code 19 | 0.16% | | | 1% | model and schematic |
+
+The model counts each capacitor's own C (about 1.045 pF at tt) and not the steering node's 0.42 pF, because the steering node's charge passes on to the next capacitor at the swap. Each ramp therefore starts near 0.15 V, and the steering node only sets the ramp's slope.
 
 ### Spread under mismatch
 
