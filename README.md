@@ -43,7 +43,7 @@ signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck an
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dialrange.toml` in .ci/run on a clean clone of the committed design. Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). A row is met when it holds at every corner that the limits name.
+The first table comes from `signoff run signoff/dialrange.toml` in .ci/run on a clean clone of the design as committed before the calibration logic, the model and the slow-point step rule were added (the Python search then picked the trim code). Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). A row is met when it holds at every corner that the limits name.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -58,15 +58,21 @@ Every figure below comes from `signoff run signoff/dialrange.toml` in .ci/run on
 | ota_offset | ota.offset_mv, sigma of 30 samples at range 0 and range 3 | at most 1 mV | 0.84, 0.76 | | | met |
 | loop_stability | loop.phase_margin_deg | at least 45 deg | 49.5 | 54.7 | 45.8 | met |
 | gain_spread_r0, r1, r3 (stretch, project) | gains.gain_pct_rN, sigma of 30 samples | at most 2% | 3.84, 1.86, 1.03 | 4.02, 1.92, 1.05 | | printed |
-| overlap, overlap_mismatch | model.overlap_pct | at least 10% | | | | pending (model not built) |
-| calibration_time | model.cal_done_us | at most 80 us | | | | pending (model and logic not built) |
-| model_agreement | agree.error_pct | at most 1% | | | | pending (model not built) |
-| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | | | | pending (logic not built) |
-| logic_setup_slack, logic_hold_slack, logic_routed | flow | at least 0 ns, 0 | | | | pending (logic not built) |
-| resolution (stretch) | model.resolution_pct | at most 0.1% | | | | not measured |
-| trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | | | | not measured |
 
-The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The band ends (0.83 R0 and 12.5 R0 of every range) read 0.88% at tt and 1.18% at ff_hot. At ss_cold seven of them read within 1.13%, and the point at 12.5 MOhm on range 3 gave no reading and is on the pending list. The planted fault (the vset decoupling capacitor left out) was caught by loop_stability.
+The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at a time on the same design (model and agree at the corners named, logic and flow once), not from a whole sign-off run.
+
+| row | figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| overlap | model.overlap_pct | at least 10% | 43.17 | 43.44 | 44.13 | model |
+| overlap_mismatch | model.overlap_pct, samples at ss_cold, 0 C and 70 C | at least 10% | | 36.3 to 43.0 (4 samples) | | model |
+| calibration_time | model.cal_done_us | at most 80 us | 53.67 | 55.01 | 53.35 | model with the logic in Icarus |
+| model_agreement | agree.error_pct | at most 1% | 0.159 | | | model and schematic |
+| logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | Icarus |
+| logic_setup_slack, logic_hold_slack, logic_routed | flow | at least 0 ns, 0 | 9.970, 0.193, 0 | | | routed logic, slow and fast Liberty |
+| resolution (stretch) | model.resolution_pct | at most 0.1% | 0.0114 | 0.0139 | 0.0120 | model, estimate |
+| trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | 4.54 | 14.20 | 7.05 | model |
+
+The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The trim bench now runs the calibration logic itself through d_cosim (Icarus inside ngspice) against the whole circuit in place of the search in Python. At tt it picked code 19 and read 0.521% at the calibration point and 0.876% of reading over the linearity points (`signoff sim signoff/dialrange.toml trim --corner tt`, before its points below 2 MHz moved to 1 ns steps). The planted faults are the vset decoupling capacitor left out (loop_stability), the range 1 tap select wired to the range 0 tap (overlap), the compare point off by one in the logic (logic_bench), and two trim gate lines swapped in the layout (LVS of the mirror).
 
 signoff/mirror.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS match (121 devices, 17 ports), 5,486 fF of wiring, trim_span 20.86%, 20.86% and 20.84% on the extraction, and its planted layout fault (two trim gate lines swapped) caught by LVS.
 
@@ -89,7 +95,7 @@ Wall time of each run in the final clean-clone run of .ci/run, in seconds, with 
 
 ### Integration step
 
-The top-level benches use the trapezoidal rule with a step bounded by a share of the period. At 0.5 MHz the osc output rings past the rails by up to 0.13 V at that step, which is numerical: at 1 MOhm on range 2 at tt the reading was 0.49460 MHz at the bench's step, 0.49495 MHz at a step four times finer and 0.49494 MHz at eight times finer, while gear integration read 0.49566 MHz at the bench's step and 0.49512 MHz at the finer one, with under 3 mV of overshoot (private runs of the trim bench's deck, schematic mirror). The bench's own step therefore reads 0.07% low, well inside the 0.1% drift test and the rows' limits.
+The top-level benches use the trapezoidal rule with a step bounded by a share of the period. At 0.5 MHz the osc output rings past the rails by up to 0.13 V at a 600th of the period, which is numerical: at 1 MOhm on range 2 at tt the reading was 0.49460 MHz at that step and 0.49495 MHz at a step four times finer. Below 2 MHz the trapezoidal rule at that step also let a swap come early or late in a few runs, and gear held the latch half set in one, so the trim bench's points below 2 MHz step at 1 ns at most with trtol 1 (failure note on slow trim points). The search through d_cosim steps at 1 ns, because the logic reads every edge on its 50 MHz clock.
 
 ## Documents
 
