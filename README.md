@@ -59,12 +59,12 @@ The first table comes from `signoff run signoff/dialrange.toml` in .ci/run on a 
 | loop_stability | loop.phase_margin_deg | at least 45 deg | 49.5 | 54.7 | 45.8 | met |
 | gain_spread_r0, r1, r3 (stretch, project) | gains.gain_pct_rN, sigma of 30 samples | at most 2% | 3.84, 1.86, 1.03 | 4.02, 1.92, 1.05 | | printed |
 
-The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at a time on the same design (model and agree at the corners named, logic and flow once), not from a whole sign-off run.
+The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at a time on the same design (model and agree at the corners named, logic and flow once), except overlap_mismatch, whose 40 samples come from the model bench of the clean-clone .ci/run on d8b9ff4. That run's whole sign-off had not finished when this table was written.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
 | overlap | model.overlap_pct | at least 10% | 43.17 | 43.44 | 44.13 | model |
-| overlap_mismatch | model.overlap_pct, samples at ss_cold, 0 C and 70 C | at least 10% | | 36.3 to 43.0 (4 samples) | | model |
+| overlap_mismatch | model.overlap_pct, 20 samples each at ss_cold, 0 C and 70 C | at least 10% | | 33.62 to 43.21 (40 samples) | | model |
 | calibration_time | model.cal_done_us | at most 80 us | 53.67 | 55.01 | 53.35 | model with the logic in Icarus |
 | model_agreement | agree.error_pct | at most 1% | 0.159 | | | model and schematic |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | Icarus |

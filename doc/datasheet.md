@@ -98,7 +98,7 @@ Figures from the model come from the model bench (`signoff sim signoff/dialrange
 | parameter | condition | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
 | overlap of neighbouring ranges | worst pair, 0.4 to 6 MHz | 43.2% | 43.4% | 44.1% | at least 10% | model |
-| overlap under mismatch | 4 fixed-seed samples at ss_cold, 0 C and 70 C | | 36.3% to 43.0% | | at least 10% | model |
+| overlap under mismatch | 20 fixed-seed samples each at ss_cold, 0 C and 70 C | | 33.6% to 43.2% | | at least 10% | model (model bench of the clean-clone CI run) |
 | calibration done | from the start of the supply ramp | 53.7 us | 55.0 us | 53.4 us | 80 us | model with the logic |
 | error before calibration | code 16, 110 kOhm on range 2 | 4.54% | 14.20% | 7.05% | reported | model |
 | resolution, 1 ms reciprocal count | worst range and film | 0.011% | 0.014% | 0.012% | 0.1% (stretch) | model, estimate |
