@@ -90,3 +90,11 @@ logic:
 
 flow:
 	python3 flow/run.py
+
+# overlap plot from a sign-off run's model bench folders
+MODEL_RUNS ?= build/signoff/dialrange/spec/model
+
+.PHONY: overlap-plot
+
+overlap-plot: venv
+	$(VENV_PYTHON) tools/plot_overlap.py $(MODEL_RUNS) --out doc/overlap.png

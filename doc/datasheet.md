@@ -104,6 +104,8 @@ Figures from the model come from the model bench (`signoff sim signoff/dialrange
 | resolution, 1 ms reciprocal count | worst range and film | 0.011% | 0.014% | 0.012% | 0.1% (stretch) | model, estimate |
 | model against transistors | 0.4 to 6 MHz on range 2, code 19 | 0.16% | | | 1% | model and schematic |
 
+doc/overlap.png plots the shared span of each neighbouring pair at the three corners and over the 40 mismatch samples (tools/plot_overlap.py on the model bench's run folders of the clean-clone CI run). The dotted line is the 41.7% of ideal neighbours.
+
 The model counts each capacitor's own C (about 1.045 pF at tt) and not the steering node's 0.42 pF, because the steering node's charge passes on to the next capacitor at the swap. Each ramp therefore starts near 0.15 V, and the steering node only sets the ramp's slope.
 
 ### Spread under mismatch
