@@ -110,7 +110,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
     slow = hertz <= SLOW_HZ
     step = min(STEP_PERIODS / hertz, SLOW_STEP_S) if slow else FAST_STEP_PERIODS / hertz
-    stop = 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
+    stop = stop_time(range_, ohms, hertz)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, options=".option trtol=1" if slow else "", range=range_, code=code,
@@ -147,14 +147,16 @@ def main():
     print(f"cal_freq_mhz = {calibrated / 1e6:.5f}")
     print(f"cal_error_pct = {abs(error_pct(calibrated, CAL_HZ)):.3f}")
 
-    print(f"linearity_error_pct = {abs(worst(readings(folder, code, calibrated, POINTS, 'lin'))):.3f}")
+    # the linearity points and the band ends share one pool, the longest runs first
+    sets = [("lin", POINTS, False)] + ([("band", BAND_ENDS, True)] if BAND else [])
+    found = readings(folder, code, calibrated, sets)
+    print(f"linearity_error_pct = {abs(worst(found['lin'])):.3f}")
     if BAND:
-        band_ends(folder, code, calibrated)
+        band_ends(*found["band"])
 
 
-def band_ends(folder, code, calibrated):
+def band_ends(errors, misses):
     """The band ends are a record that no row holds, so a point that gives no reading is listed as a miss."""
-    errors, misses = readings(folder, code, calibrated, BAND_ENDS, "band", keep_going=True)
     for name, reason in misses:
         print(f"band point {name} missed: {reason}")
     print(f"band_misses = {len(misses)}")
@@ -162,20 +164,34 @@ def band_ends(folder, code, calibrated):
         print(f"band_error_pct = {abs(worst(errors)):.3f}")
 
 
-def readings(folder, code, calibrated, points, prefix, keep_going=False):
-    """Errors against the 1/R line through the calibration point, at each point of every range.
+def run_cost(range_, ohms, hertz):
+    """Time steps of a point's transient, by the step rule of simulate()."""
+    slow = hertz <= SLOW_HZ
+    step = min(STEP_PERIODS / hertz, SLOW_STEP_S) if slow else FAST_STEP_PERIODS / hertz
+    return stop_time(range_, ohms, hertz) / step
 
-    With keep_going, a point that gives no reading is returned as (name, reason) among the misses.
+
+def stop_time(range_, ohms, hertz):
+    return 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
+
+
+def readings(folder, code, calibrated, sets):
+    """Errors against the 1/R line through the calibration point, at each point of every range, for
+    each (prefix, points, keep_going) of sets, run in one pool from the costliest point down.
+
+    Returns {prefix: errors}, or {prefix: (errors, misses)} where keep_going is set, a point that
+    gives no reading then being one of the misses as (name, reason).
     """
     cases = []
-    for range_, start in enumerate(DECADE_START):
-        for label, multiple in points.items():
-            ohms = start * multiple
-            line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
-            cases.append((f"{prefix}_r{range_}_{label}", range_, ohms, line))
+    for prefix, points, keep_going in sets:
+        for range_, start in enumerate(DECADE_START):
+            for label, multiple in points.items():
+                ohms = start * multiple
+                line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
+                cases.append((prefix, keep_going, f"{prefix}_r{range_}_{label}", range_, ohms, line))
 
     def run(case):
-        name, range_, ohms, line = case
+        prefix, keep_going, name, range_, ohms, line = case
         try:
             period = simulate(folder, name, range_, code, 0, f"{ohms:.6g}", line)
         except MeasureError as error:
@@ -184,23 +200,21 @@ def readings(folder, code, calibrated, points, prefix, keep_going=False):
             return str(error)
         return period if period is not None else f"no oscillation at {ohms:.6g} Ohm on range {range_}"
 
+    order = sorted(cases, key=lambda case: -run_cost(case[3], case[4], case[5]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = list(pool.map(run, cases))
+        periods = dict(zip((case[2] for case in order), pool.map(run, order)))
 
-    errors, misses = [], []
-    for (name, range_, ohms, line), period in zip(cases, found):
-        if isinstance(period, str):
-            if not keep_going:
-                raise MeasureError(period)
-            misses.append((name, period))
-            continue
-        errors.append(error_pct(1 / period, line))
-        print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
-    return (errors, misses) if keep_going else errors
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"trim: {error}")
+    found = {}
+    for prefix, points, keep_going in sets:
+        errors, misses = [], []
+        for _, _, name, range_, ohms, line in (case for case in cases if case[0] == prefix):
+            period = periods[name]
+            if isinstance(period, str):
+                if not keep_going:
+                    raise MeasureError(period)
+                misses.append((name, period))
+                continue
+            errors.append(error_pct(1 / period, line))
+            print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
+        found[prefix] = (errors, misses) if keep_going else errors
+    return found

@@ -18,7 +18,7 @@ def fake_simulate(failing):
 
 def test_band_miss_is_listed_not_fatal(monkeypatch, capsys):
     monkeypatch.setattr(trim, "simulate", fake_simulate("band_r3_bottom"))
-    trim.band_ends(Path("."), 26, 4.5e6)
+    trim.band_ends(*trim.readings(Path("."), 26, 4.5e6, [("band", trim.BAND_ENDS, True)])["band"])
     printed = capsys.readouterr().out
     assert "band point band_r3_bottom missed: the period drifts" in printed
     assert "band_misses = 1" in printed
@@ -28,7 +28,7 @@ def test_band_miss_is_listed_not_fatal(monkeypatch, capsys):
 
 def test_band_without_misses_prints_its_worst(monkeypatch, capsys):
     monkeypatch.setattr(trim, "simulate", fake_simulate(None))
-    trim.band_ends(Path("."), 26, 4.5e6)
+    trim.band_ends(*trim.readings(Path("."), 26, 4.5e6, [("band", trim.BAND_ENDS, True)])["band"])
     printed = capsys.readouterr().out
     assert "band_misses = 0" in printed and "band_error_pct = 1.000" in printed
 
@@ -36,7 +36,25 @@ def test_band_without_misses_prints_its_worst(monkeypatch, capsys):
 def test_linearity_point_that_fails_still_stops_the_bench(monkeypatch):
     monkeypatch.setattr(trim, "simulate", fake_simulate("lin_r1_hi"))
     with pytest.raises(MeasureError):
-        trim.readings(Path("."), 26, 4.5e6, trim.POINTS, "lin")
+        trim.readings(Path("."), 26, 4.5e6, [("lin", trim.POINTS, False), ("band", trim.BAND_ENDS, True)])
+
+
+def test_one_pool_starts_the_costliest_point_and_keeps_the_sets_apart(monkeypatch, capsys):
+    started = []
+
+    def simulate(folder, name, range_, code, calon, ohms, hertz):
+        started.append(name)
+        return 1 / (hertz * (1.02 if name.startswith("band") else 1.01))
+
+    monkeypatch.setattr(trim, "simulate", simulate)
+    monkeypatch.setattr(trim, "WORKERS", 1)
+    found = trim.readings(Path("."), 26, 4.5e6, [("lin", trim.POINTS, False), ("band", trim.BAND_ENDS, True)])
+    # range 3 at 12.5 R0 (0.4 MHz and the longest settling) is the longest run, range 0 at mid-decade the shortest
+    assert started[0] == "band_r3_bottom" and started[-1] in ("lin_r0_mid", "lin_r1_mid", "lin_r2_mid")
+    assert len(found["lin"]) == 12 and found["band"][1] == [] and len(found["band"][0]) == 8
+    assert all(abs(value - 1.0) < 1e-9 for value in found["lin"])
+    assert all(abs(value - 2.0) < 1e-9 for value in found["band"][0])
+    assert "lin_err_pct_r0_lo = 1.000" in capsys.readouterr().out
 
 
 def test_points_below_2_mhz_step_at_1_ns_with_a_tight_trtol(monkeypatch, tmp_path):
