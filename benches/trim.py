@@ -218,3 +218,10 @@ def readings(folder, code, calibrated, sets):
             print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
         found[prefix] = (errors, misses) if keep_going else errors
     return found
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"trim: {error}")
