@@ -1,4 +1,5 @@
 """Waveform measurements for the converter's benches."""
+import itertools
 import math
 from pathlib import Path
 
@@ -116,7 +117,7 @@ def timed_out(period, clock_hz=CLOCK_HZ):
     return period is None or (SKIPPED_CYCLES + COUNTED_CYCLES) * period * clock_hz > TIMEOUT_TICKS
 
 
-def search(period_at, bits=5):
+def search(period_at, bits=5, late=()):
     """Successive approximation of the trim code, MSB first, as the calibration logic does it.
 
     period_at(code) returns the oscillator period at that code, or None when it did not
@@ -126,6 +127,9 @@ def search(period_at, bits=5):
     counts code 0 once more. A target more than half an end step beyond code 0 or code 31
     also sets err. Returns (code, steps, err) with one (code, ticks) per step, ticks None
     for a timeout.
+
+    late holds 0 or 1 for each count in turn (missing ones 0): a 1 reads that count one tick
+    higher, as a window that opens between ticks can.
     """
     top = (1 << bits) - 1
     code, steps, counts, err = 0, [], {}, False
@@ -133,7 +137,7 @@ def search(period_at, bits=5):
     def count(trial):
         nonlocal err
         period = period_at(trial)
-        ticks = None if timed_out(period) else count_ticks(period)
+        ticks = None if timed_out(period) else count_ticks(period) + (late[len(steps)] if len(steps) < len(late) else 0)
         err = err or ticks is None
         steps.append((trial, ticks))
         counts[trial] = ticks
@@ -156,6 +160,13 @@ def search(period_at, bits=5):
             beyond = counts[code] < COMPARE_TICKS if code == 0 else counts[code] > COMPARE_TICKS
             err = err or beyond
     return code, steps, err
+
+
+def reachable_codes(period_at, bits=5):
+    """Every code that the search can end on when each of its counts may read one tick more, as it
+    does in the logic, whose counting window opens at any phase of the clock."""
+    steps = bits + 1
+    return {search(period_at, bits, late)[0] for late in itertools.product((0, 1), repeat=steps)}
 
 
 def settle_time(times, values, tolerance, final=None):

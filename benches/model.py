@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import CAL_HZ, MeasureError, error_pct, read_columns, rising_edges  # noqa: E402
+from measure import CAL_HZ, MeasureError, error_pct, reachable_codes, read_columns, rising_edges  # noqa: E402
 from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
                        Timer, delay_from, least, resolution_pct)
 
@@ -394,8 +394,15 @@ def main():
         found = logic_time(folder, converter)
         print(f"logic_code = {found['code']:.0f}")
         print(f"logic_err = {found['err']:.0f}")
-        if round(found["code"]) != code:
-            figures.failed.append(f"the logic picked code {found['code']:.0f} where the model's search picked {code}")
+        picked = round(found["code"])
+        if picked != code:
+            # the logic's window opens at any phase of the clock, so each of its counts may read a tick more
+            if picked in reachable_codes(converter.period):
+                print(f"the logic picked code {picked} and the model's search {code}: the search ends on either "
+                      "with its counts read one tick apart")
+            else:
+                figures.failed.append(f"the logic picked code {picked}, which the model's search reaches with no "
+                                      f"count read one tick apart (it picked {code})")
         return found["done_us"]
 
     figures.put("cal_done_us", calibration_time, 3)

@@ -254,3 +254,36 @@ def test_search_record_with_a_garbled_final_pin_fails():
     bits[4][-1] = 0.9
     with pytest.raises(measure.MeasureError):
         measure.search_record(times, done, err, bits, 1.8)
+
+
+def tie_periods():
+    path = Path(__file__).resolve().parent / "cases/periods_tie_ss_cold.txt"
+    values = [float(line) * 1e-12 for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    assert len(values) == 32
+    return lambda code: values[code]
+
+
+def test_a_count_a_tick_late_turns_a_tie_to_the_upper_code():
+    period_at = tie_periods()
+    code, steps, err = measure.search(period_at)
+    assert code == 26 and not err
+    assert steps[-2:] == [(26, 356), (27, 348)]
+    # code 26 read a tick higher (357), or 27 (349), leaves 27 nearer 352
+    assert measure.search(period_at, late=(0, 0, 0, 1, 0))[0] == 27
+    assert measure.search(period_at, late=(0, 0, 0, 0, 1))[0] == 27
+    # the earlier trials read late change no bit
+    assert measure.search(period_at, late=(1, 1, 1, 0, 0))[0] == 26
+
+
+def test_reachable_codes_hold_both_ends_of_a_tie_and_only_them():
+    assert measure.reachable_codes(tie_periods()) == {26, 27}
+
+
+def test_reachable_codes_far_from_a_tie_hold_one_code():
+    # codes 16 and 17 at -0.2% and +1.0%: counts 352.7 and 348.5, three ticks apart in distance
+    assert measure.reachable_codes(linear_part(-19.4)) == {16}
+
+
+def test_reachable_codes_fail_on_a_garbled_period():
+    with pytest.raises(measure.MeasureError):
+        measure.reachable_codes(lambda code: -1e-7)

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -68,3 +69,8 @@ def test_points_below_2_mhz_step_at_1_ns_with_a_tight_trtol(monkeypatch, tmp_pat
         decks[name] = (tmp_path / f"{name}.sp").read_text()
     assert ".option trtol=1" in decks["slow"] and "\ntran 1.000e-09 " in decks["slow"]
     assert "trtol" not in decks["fast"] and "\ntran 1.481e-10 " in decks["fast"]
+
+
+def test_the_bench_run_as_a_command_fails_without_its_environment():
+    done = subprocess.run([sys.executable, str(Path(trim.__file__))], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
