@@ -94,7 +94,18 @@ flow:
 # overlap plot from a sign-off run's model bench folders
 MODEL_RUNS ?= build/signoff/dialrange/spec/model
 
-.PHONY: overlap-plot
+.PHONY: overlap-plot transfer-plot calibration-plot
 
 overlap-plot: venv
 	$(VENV_PYTHON) tools/plot_overlap.py $(MODEL_RUNS) --out doc/overlap.png
+
+# transfer and calibration plots from a sign-off run's trim bench and the mismatch runs
+TRIM_RUNS ?= build/signoff/dialrange/spec/trim
+
+transfer-plot: venv
+	$(VENV_PYTHON) tools/plot_transfer.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(TRIM_RUNS)/$(corner)/command.log) \
+	  --out doc/transfer.png
+
+calibration-plot: venv
+	$(VENV_PYTHON) tools/plot_calibration.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(TRIM_RUNS)/$(corner)/command.log) \
+	  --mismatch build/mismatch --out doc/calibration.png

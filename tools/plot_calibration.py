@@ -42,9 +42,11 @@ def main():
         if not samples:
             sys.exit(f"no mismatch samples for {corner} under {args.mismatch}")
         points = [(sample["figures"].get("code"), sample["figures"].get("cal_error_pct")) for sample in samples]
-        if any(None in point for point in points):
-            sys.exit(f"a {corner} mismatch sample has no code or calibration error")
-        columns.append((f"{corner}\n{len(points)} seeds", points))
+        # a seed whose run gave no figure (stopped, or not finished) is left out, and the label says how many
+        read = [point for point in points if None not in point]
+        if not read:
+            sys.exit(f"no {corner} mismatch sample has a code and a calibration error")
+        columns.append((f"{corner}\n{len(read)} of {len(points)} seeds", read))
 
     figure, (codes, errors) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for index, (label, points) in enumerate(columns):
