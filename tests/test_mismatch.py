@@ -43,7 +43,7 @@ def test_seeds_listed_and_miss_kept(tmp_path):
     text = (tmp_path / "mismatch.md").read_text()
     assert "| tt | 11 | 17 | 0.281 | 1.342 | met |" in text
     assert "| tt | 2 | 15 | 2.060 | 1.100 | miss (cal_error_pct over 2) |" in text
-    assert "| tt | 2 | 1 | 2.060 | 1.342 |" in text
+    assert "| tt | 2 | 0 | 1 | 2.060 | 1.342 |" in text
 
 
 def test_worst_in_either_order():
@@ -60,10 +60,20 @@ def test_search_error_is_a_miss():
 
 def test_seed_without_figures_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, GOOD)
-    write_sample(tmp_path, "tt", 2, "ngspice failed on cal_16.sp\ncode = \n")
+    write_sample(tmp_path, "tt", 2, "code = \ntrim: ngspice failed on cal_16.sp, see cal_16.log\n")
     assert mismatch.main(arguments(tmp_path, 2)) == 1
-    assert "| tt | 2 | no value | no value | no value | miss (no code, cal_error_pct, linearity_error_pct) |" \
-        in (tmp_path / "mismatch.md").read_text()
+    assert "| tt | 2 | no value | no value | no value | miss (no code, cal_error_pct, linearity_error_pct; " \
+        "trim: ngspice failed on cal_16.sp, see cal_16.log) |" in (tmp_path / "mismatch.md").read_text()
+
+
+def test_seed_that_did_not_finish_is_listed_apart_and_fails(tmp_path):
+    write_sample(tmp_path, "tt", 1, GOOD)
+    write_sample(tmp_path, "tt", 2, OVER)
+    write_sample(tmp_path, "tt", 3, "")
+    assert mismatch.main(arguments(tmp_path, 3)) == 1
+    text = (tmp_path / "mismatch.md").read_text()
+    assert "| tt | 3 | no value | no value | no value | no figure (the run did not finish) |" in text
+    assert "| tt | 3 | 1 | 1 | 2.060 | 1.342 |" in text
 
 
 def test_too_few_seeds_fail(tmp_path):

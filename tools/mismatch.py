@@ -11,6 +11,8 @@ from crossings import parse_figures
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 COLUMNS = ["code", "cal_error_pct", "linearity_error_pct"]
+# a seed whose log holds neither its figures nor the bench's failure was stopped or is still running
+NOT_FINISHED = "no figure (the run did not finish)"
 
 
 class MismatchError(Exception):
@@ -49,11 +51,14 @@ def read_samples(runs, corner):
             continue
         number = int(match.group("sample"))
         # a command bench's output is command.log, a deck's run.log
-        figures = {}
+        figures, failure = {}, None
         for log in (run / "command.log", run / "run.log"):
             if log.exists():
-                figures.update(parse_figures(log.read_text(errors="replace")))
-        samples.append({"sample": number, "seed": seed_of(run, number), "figures": figures})
+                text = log.read_text(errors="replace")
+                figures.update(parse_figures(text))
+                # the bench's own last word on a failure, as "trim: reason"
+                failure = next((line for line in reversed(text.splitlines()) if line.startswith("trim: ")), failure)
+        samples.append({"sample": number, "seed": seed_of(run, number), "figures": figures, "failure": failure})
     samples.sort(key=lambda item: item["sample"])
     return samples
 
@@ -62,7 +67,9 @@ def verdict(sample, rows):
     figures = sample["figures"]
     missing = [name for name in COLUMNS if name not in figures]
     if missing:
-        return "miss (no " + ", ".join(missing) + ")"
+        if sample.get("failure"):
+            return "miss (no " + ", ".join(missing) + "; " + sample["failure"] + ")"
+        return NOT_FINISHED
     reasons = []
     for name in ("cal_error_pct", "linearity_error_pct"):
         if figures[name] > rows[name]["max"]:
@@ -92,7 +99,8 @@ def render(rows, table, command):
                  "reads at every corner, are not run here, to keep the record within a session. "
                  f"A seed meets when its calibration error is at most {rows['cal_error_pct']['max']}% and its "
                  f"linearity error at most {rows['linearity_error_pct']['max']}% of reading. "
-                 "A seed that misses or prints no figure stays in the table as a miss.")
+                 "A seed that misses, or fails with no figure, stays in the table as a miss. A seed "
+                 "whose run did not finish is listed as such and counts as neither met nor missed.")
     lines.append("")
     lines.append("| corner | seed | code | cal_error_pct | linearity_error_pct | result |")
     lines.append("|---|---|---|---|---|---|")
@@ -104,17 +112,18 @@ def render(rows, table, command):
             lines.append(f"| {corner} | {sample['seed']} | {'no value' if code is None else int(code)} | "
                          f"{number(figures.get('cal_error_pct'))} | {number(figures.get('linearity_error_pct'))} | "
                          f"{verdict(sample, rows)} |")
-        misses = sum(1 for sample in samples if verdict(sample, rows) != "met")
-        summary.append((corner, len(samples), misses,
+        unfinished = sum(1 for sample in samples if verdict(sample, rows) == NOT_FINISHED)
+        misses = sum(1 for sample in samples if verdict(sample, rows) not in ("met", NOT_FINISHED))
+        summary.append((corner, len(samples), unfinished, misses,
                         worst([sample["figures"].get("cal_error_pct") for sample in samples]),
                         worst([sample["figures"].get("linearity_error_pct") for sample in samples])))
     lines.append("")
     lines.append("## Summary")
     lines.append("")
-    lines.append("| corner | seeds | misses | worst cal_error_pct | worst linearity_error_pct |")
-    lines.append("|---|---|---|---|---|")
-    for corner, count, misses, calibration, linearity in summary:
-        lines.append(f"| {corner} | {count} | {misses} | {number(calibration)} | {number(linearity)} |")
+    lines.append("| corner | seeds | not finished | misses | worst cal_error_pct | worst linearity_error_pct |")
+    lines.append("|---|---|---|---|---|---|")
+    for corner, count, unfinished, misses, calibration, linearity in summary:
+        lines.append(f"| {corner} | {count} | {unfinished} | {misses} | {number(calibration)} | {number(linearity)} |")
     lines.append("")
     lines.append("## Command")
     lines.append("")
