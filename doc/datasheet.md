@@ -27,7 +27,7 @@ The converter holds a metal-oxide film at a tap voltage of a resistor string, co
 
 ## Operation
 
-At power-up cal is high, range 2 is selected and the trim code is 16. The search sets each bit from the MSB, skips two oscillator cycles, and counts ticks of a 50 MHz clock over the next 32 (352 ticks at 4.545 MHz). A count of 352 or more keeps the bit. After the last bit the kept code and the next one up have both been counted, and the code whose count lies nearer 352 is chosen, the lower one on a tie. That choice gives the nearest code even where mismatch makes one trim step up to about 3.4%. The counting window opens at any phase of the clock, so a count can read one tick more than another part at the same frequency. Where the two final counts lie within a tick of a tie, either code can be picked, and both lie within about half a step of the target. In the model bench's run at ss_cold, 0 C, mismatch sample 13, codes 26 and 27 counted 356 and 348 in the model's search, which keeps 26, and the logic picked 27. The model bench accepts a logic code that the search reaches with its counts read one tick apart, and no other. A search that ends at code 0 counts code 0 once more. A step that outlasts 1023 ticks from its trial bit counts as slow and sets err, and so does a target more than half an end step beyond code 0 or code 31.
+At power-up cal is high, range 2 is selected and the trim code is 16. The search sets each bit from the MSB, skips two oscillator cycles, and counts ticks of a 50 MHz clock over the next 32 (352 ticks at 4.545 MHz). A count of 352 or more keeps the bit. After the last bit the kept code and the next one up have both been counted, and the code whose count lies nearer 352 is chosen, the lower one on a tie. That choice gives the nearest code even where mismatch makes one trim step up to about 3.4%. The counting window opens at any phase of the clock, so a count can read one tick more than another part at the same frequency. Where the two final counts lie within a tick of a tie, either code can be picked, and both lie within about half a step of the target. In the model bench of a clean-clone CI run (model from block decks on the schematic cells and the extracted mirror) at ss_cold, 0 C, mismatch sample 13, codes 26 and 27 counted 356 and 348 in the model's search, which keeps 26, and the logic picked 27. The model bench accepts a logic code that the search reaches with its counts read one tick apart, and no other. A search that ends at code 0 counts code 0 once more. A step that outlasts 1023 ticks from its trial bit counts as slow and sets err, and so does a target more than half an end step beyond code 0 or code 31.
 
 The trim removes diode units as the code rises, so the frequency rises with the code. Code 0 gives 0.84 and code 31 gives 1.30 of the nominal mirror ratios, and every step is between 1.1% and 1.8%.
 
