@@ -109,8 +109,7 @@ def logic_search(folder):
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
     slow = hertz <= SLOW_HZ
-    step = min(STEP_PERIODS / hertz, SLOW_STEP_S) if slow else FAST_STEP_PERIODS / hertz
-    stop = stop_time(range_, ohms, hertz)
+    step, stop = step_of(hertz), stop_time(range_, ohms, hertz)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                 root=ROOT, cells=STANDARD_CELLS, options=".option trtol=1" if slow else "", range=range_, code=code,
@@ -164,15 +163,18 @@ def band_ends(errors, misses):
         print(f"band_error_pct = {abs(worst(errors)):.3f}")
 
 
-def run_cost(range_, ohms, hertz):
-    """Time steps of a point's transient, by the step rule of simulate()."""
-    slow = hertz <= SLOW_HZ
-    step = min(STEP_PERIODS / hertz, SLOW_STEP_S) if slow else FAST_STEP_PERIODS / hertz
-    return stop_time(range_, ohms, hertz) / step
+def step_of(hertz):
+    """Largest timestep of a point's transient."""
+    return min(STEP_PERIODS / hertz, SLOW_STEP_S) if hertz <= SLOW_HZ else FAST_STEP_PERIODS / hertz
 
 
 def stop_time(range_, ohms, hertz):
     return 10.5 / hertz + (RANGE3_SETTLE_S * float(ohms) / 1e6 if range_ == 3 else 0.5e-6)
+
+
+def run_cost(range_, ohms, hertz):
+    """Time steps of a point's transient."""
+    return stop_time(range_, ohms, hertz) / step_of(hertz)
 
 
 def readings(folder, code, calibrated, sets):
