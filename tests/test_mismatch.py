@@ -18,7 +18,8 @@ figure = "trim.linearity_error_pct"
 max = 5
 """
 
-GOOD = "step code 16: 352 ticks\ncode = 17\nsearch_err = 0\ncal_error_pct = 0.281\nlinearity_error_pct = 1.342\n"
+GOOD = ("step code 16: 352 ticks\ncode = 17\nsearch_err = 0\ncal_error_pct = 0.281\nlin_err_pct_r0_lo = -0.902\n"
+        "lin_err_pct_r2_hi = 1.342\nlinearity_error_pct = 1.342\n")
 OVER = "code = 15\nsearch_err = 0\ncal_error_pct = 2.060\nlinearity_error_pct = 1.100\n"
 
 
@@ -41,8 +42,8 @@ def test_seeds_listed_and_miss_kept(tmp_path):
     write_sample(tmp_path, "tt", 2, OVER)
     assert mismatch.main(arguments(tmp_path, 2)) == 0
     text = (tmp_path / "mismatch.md").read_text()
-    assert "| tt | 11 | 17 | 0.281 | 1.342 | met |" in text
-    assert "| tt | 2 | 15 | 2.060 | 1.100 | miss (cal_error_pct over 2) |" in text
+    assert "| tt | 11 | 17 | 0.281 | 1.342 | range 2 hi (+1.34) | met |" in text
+    assert "| tt | 2 | 15 | 2.060 | 1.100 | no value | miss (cal_error_pct over 2) |" in text
     assert "| tt | 2 | 0 | 1 | 2.060 | 1.342 |" in text
 
 
@@ -62,7 +63,7 @@ def test_seed_without_figures_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, GOOD)
     write_sample(tmp_path, "tt", 2, "code = \ntrim: ngspice failed on cal_16.sp, see cal_16.log\n")
     assert mismatch.main(arguments(tmp_path, 2)) == 1
-    assert "| tt | 2 | no value | no value | no value | miss (no code, cal_error_pct, linearity_error_pct; " \
+    assert "| tt | 2 | no value | no value | no value | no value | miss (no code, cal_error_pct, linearity_error_pct; " \
         "trim: ngspice failed on cal_16.sp, see cal_16.log) |" in (tmp_path / "mismatch.md").read_text()
 
 
@@ -72,7 +73,7 @@ def test_seed_that_did_not_finish_is_listed_apart_and_fails(tmp_path):
     write_sample(tmp_path, "tt", 3, "")
     assert mismatch.main(arguments(tmp_path, 3)) == 1
     text = (tmp_path / "mismatch.md").read_text()
-    assert "| tt | 3 | no value | no value | no value | no figure (the run did not finish) |" in text
+    assert "| tt | 3 | no value | no value | no value | no value | no figure (the run did not finish) |" in text
     assert "| tt | 3 | 1 | 1 | 2.060 | 1.342 |" in text
 
 
@@ -86,3 +87,10 @@ def test_config_without_limits_fails(tmp_path):
     with pytest.raises(mismatch.MismatchError):
         mismatch.main(["--config", str(tmp_path / "mismatch.toml"), "--runs", str(tmp_path), "--out",
                        str(tmp_path / "out.md")])
+
+
+def test_worst_point_takes_the_largest_error_of_either_sign_in_either_order():
+    assert mismatch.worst_point({"lin_err_pct_r0_hi": -7.5, "lin_err_pct_r3_lo": 2.0}) == "range 0 hi (-7.50)"
+    assert mismatch.worst_point({"lin_err_pct_r3_lo": 2.0, "lin_err_pct_r0_hi": -7.5}) == "range 0 hi (-7.50)"
+    assert mismatch.worst_point({"lin_err_pct_r1_mid": 0.4, "lin_err_pct_r2_lo": -0.3}) == "range 1 mid (+0.40)"
+    assert mismatch.worst_point({"linearity_error_pct": 3.0}) == "no value"

@@ -9,6 +9,7 @@ from pathlib import Path
 from crossings import parse_figures
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+POINT = re.compile(r"^lin_err_pct_r(\d)_(lo|mid|hi)$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 COLUMNS = ["code", "cal_error_pct", "linearity_error_pct"]
 # a seed whose log holds neither its figures nor the bench's failure was stopped or is still running
@@ -84,6 +85,16 @@ def worst(values):
     return max(present) if present else None
 
 
+def worst_point(figures):
+    """The linearity point of largest error, as "range N hi", or "no value" without points."""
+    points = {name: value for name, value in figures.items() if POINT.match(name)}
+    if not points:
+        return "no value"
+    name = max(points, key=lambda key: abs(points[key]))
+    match = POINT.match(name)
+    return f"range {match.group(1)} {match.group(2)} ({points[name]:+.2f})"
+
+
 def number(value, digits=3):
     return "no value" if value is None else f"{value:.{digits}f}"
 
@@ -102,8 +113,8 @@ def render(rows, table, command):
                  "A seed that misses, or fails with no figure, stays in the table as a miss. A seed "
                  "whose run did not finish is listed as such and counts as neither met nor missed.")
     lines.append("")
-    lines.append("| corner | seed | code | cal_error_pct | linearity_error_pct | result |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("| corner | seed | code | cal_error_pct | linearity_error_pct | worst point | result |")
+    lines.append("|---|---|---|---|---|---|---|")
     summary = []
     for corner, samples in table:
         for sample in samples:
@@ -111,7 +122,7 @@ def render(rows, table, command):
             code = figures.get("code")
             lines.append(f"| {corner} | {sample['seed']} | {'no value' if code is None else int(code)} | "
                          f"{number(figures.get('cal_error_pct'))} | {number(figures.get('linearity_error_pct'))} | "
-                         f"{verdict(sample, rows)} |")
+                         f"{worst_point(figures)} | {verdict(sample, rows)} |")
         unfinished = sum(1 for sample in samples if verdict(sample, rows) == NOT_FINISHED)
         misses = sum(1 for sample in samples if verdict(sample, rows) not in ("met", NOT_FINISHED))
         summary.append((corner, len(samples), unfinished, misses,
