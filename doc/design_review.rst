@@ -147,7 +147,7 @@ The first whole circuit was read as at a design review, with private simulations
      - high
      - Range 0's gain against range 2 has a sigma near 2.8% under mismatch, so a few percent of parts would read beyond 5% on range 0, and no row sees it.
      - A gains bench measures each range's gain against range 2 under 30 fixed-seed samples at tt and ss_cold, and the datasheet gives the sigma of each range. The spread was not reduced. A doubled OTA input pair took range 0 only from 3.30% to 3.28% and cost 0.7 degrees of phase margin at ff_hot, because most of the offset comes from the load, which must stay at the pass device's density. The range-0 output unit dominates (2.68% of the 3.30%). A 40/1 unit (four times the area) gave 2.08% in a private copy but needs a diode V_SG of 1.095 V at ss_cold against 1.066 V now, and a new layout, so it is left for the next layout.
-     - gains bench, stretch rows gain_spread_r0, r1 and r3 (30 samples at tt and ss_cold, extracted mirror): range 0 3.84% and 4.02%, range 1 1.86% and 1.92%, range 3 1.03% and 1.05%; datasheet, spread under mismatch
+     - gains bench, stretch rows gain_spread_r0, r1 and r3 (30 samples at tt and ss_cold, extracted mirror): range 0 3.84% and 4.02%, range 1 1.86% and 1.92%, range 3 1.03% and 1.05%; datasheet, spread under mismatch. make mismatch (doc/mismatch.md) shows the cost: linearity over 5% on range 0 in 4 of 16 seeds (worst 8.19% at ss_cold), listed in signoff/pending
    * - R19
      - medium
      - The OTA offset sigma is larger at its highest tail (range 0) than at its lowest, so the bench looked at the better end.
@@ -182,7 +182,7 @@ The first whole circuit was read as at a design review, with private simulations
      - medium
      - A part whose mid-scale step is 3% keeps code 15 at -2.06% where code 16 reads +0.88%, which fails the 2% limit.
      - After the last bit the search chooses between the final code and the next one up by the count nearer 352, and counts code 0 again where it ends there.
-     - logic bench in Icarus (both 3% mid-scale steps, ties, code 0 recounted, both ends), row logic_bench; the trim bench runs the logic itself through d_cosim against the whole circuit (code 19 at tt, the same code as the Python search); unit tests of the search. make mismatch did not finish on the present trim bench and is listed as pending.
+     - logic bench in Icarus (both 3% mid-scale steps, ties, code 0 recounted, both ends), row logic_bench; the trim bench runs the logic itself through d_cosim against the whole circuit (code 19 at tt, the same code as the Python search); unit tests of the search. make mismatch (8 fixed seeds at tt and ss_cold through the logic, doc/mismatch.md): calibration within 1.11% in all 16, codes 14 to 29, none at an end.
    * - R26
      - medium
      - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.

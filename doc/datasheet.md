@@ -120,6 +120,10 @@ Each range's gain (film voltage times mirror ratio) against range 2, from 30 fix
 
 Range 0 spreads most, because its output is a single 20/0.5 unit. In private copies of the mirror at tt on the schematic, a unit of four times the area took range 0's sigma from 3.30% to 2.08%, so the larger unit is left for the next layout. The OTA offset adds about 1.4% on range 0.
 
+### Trim search and linearity under mismatch
+
+`make mismatch` runs the trim bench, with the logic's search through d_cosim, for 8 fixed mismatch seeds at tt and at ss_cold (schematic cells with the extracted mirror, without the band ends); doc/mismatch.md lists every seed. The calibration point stays within 1.11% of 4.545 MHz in all 16 runs, with codes from 14 to 22 at tt and 22 to 29 at ss_cold. The linearity error passes 5% of reading in 4 of the 16 runs (5.71% and 7.58% at tt, 5.53% and 8.19% at ss_cold, seeds 2 and 4 at both corners), each on range 0, whose three points move together with that range's gain. Without mismatch every corner reads within 1.2% (table above). A part whose range 0 reads beyond 5% must be corrected by a host that knows range 0's gain, for example from a second reference film on range 0; the converter does not trim ranges apart.
+
 ### Drawn mirror
 
 | parameter | value |
