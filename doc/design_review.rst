@@ -182,7 +182,7 @@ The first whole circuit was read as at a design review, with private simulations
      - medium
      - A part whose mid-scale step is 3% keeps code 15 at -2.06% where code 16 reads +0.88%, which fails the 2% limit.
      - After the last bit the search chooses between the final code and the next one up by the count nearer 352, and counts code 0 again where it ends there.
-     - logic bench in Icarus (both 3% mid-scale steps, ties, code 0 recounted, both ends), row logic_bench; the trim bench runs the logic itself through d_cosim against the whole circuit (code 19 at tt, the same code as the Python search); unit tests of the search. make mismatch (8 fixed seeds at tt and ss_cold through the logic, doc/mismatch.md): calibration within 1.11% in all 16, codes 14 to 29, none at an end.
+     - logic bench in Icarus (both 3% mid-scale steps, ties, code 0 recounted, both ends), row logic_bench; the trim bench runs the logic itself through d_cosim against the whole circuit (code 19 at tt, the same code as the Python search); unit tests of the search. make mismatch (8 fixed seeds at tt and ss_cold through the logic, doc/mismatch.md): calibration within 1.11% in all 16, codes 14 to 29 (the highest two steps from the top, at ss_cold seed 4).
    * - R26
      - medium
      - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.
