@@ -147,7 +147,7 @@ The first whole circuit was read as at a design review, with private simulations
      - high
      - Range 0's gain against range 2 has a sigma near 2.8% under mismatch, so a few percent of parts would read beyond 5% on range 0, and no row sees it.
      - A gains bench measures each range's gain against range 2 under 30 fixed-seed samples at tt and ss_cold, and the datasheet gives the sigma of each range. The spread was not reduced. A doubled OTA input pair took range 0 only from 3.30% to 3.28% and cost 0.7 degrees of phase margin at ff_hot, because most of the offset comes from the load, which must stay at the pass device's density. The range-0 output unit dominates (2.68% of the 3.30%). A 40/1 unit (four times the area) gave 2.08% in a private copy but needs a diode V_SG of 1.095 V at ss_cold against 1.066 V now, and a new layout, so it is left for the next layout.
-     - gains bench, stretch rows gain_spread_r0, r1 and r3 (30 samples at tt and ss_cold, extracted mirror): range 0 3.84% and 4.02%, range 1 1.86% and 1.92%, range 3 1.03% and 1.05%; datasheet, spread under mismatch. make mismatch (doc/mismatch.md) shows the cost: linearity over 5% on range 0 in 4 of 16 seeds (worst 8.19% at ss_cold), listed in signoff/pending
+     - gains bench, stretch rows gain_spread_r0, r1 and r3 (30 samples at tt and ss_cold, extracted mirror): range 0 3.52% and 3.67%, range 1 1.41% and 1.45%, range 3 1.02% and 1.02% in the clean-clone CI run; datasheet, spread under mismatch. make mismatch (doc/mismatch.md) shows the cost: linearity over 5% on range 0 in 4 of 16 seeds (worst 8.19% at ss_cold), listed in signoff/pending
    * - R19
      - medium
      - The OTA offset sigma is larger at its highest tail (range 0) than at its lowest, so the bench looked at the better end.
@@ -177,7 +177,7 @@ The first whole circuit was read as at a design review, with private simulations
      - high
      - With the first weights, a fixed diode part that keeps four steps of margin at ff_hot leaves a span of 19.3%, and one that meets 20% leaves ff_hot at code 1.
      - Weights of 2.17, 1.09, 0.54, 0.27 and 0.136 units on a fixed 7.69, with the widths of bits 2 to 4 set on the mirror bench so that every step lies between 1.1% and 1.8%.
-     - mirror configuration on the extraction: span 20.86%, 20.86% and 20.84% at tt, ss_cold and ff_hot, steps 1.11% to 1.73%. The trim bench picked code 19 at tt, 26 at ss_cold (5 steps from the top) and 11 at ff_hot (11 from the bottom)
+     - mirror configuration on the extraction: span 20.86%, 20.86% and 20.84% at tt, ss_cold and ff_hot, steps 1.11% to 1.73%. In the clean-clone CI run the logic through d_cosim picked code 19 at tt, 27 at ss_cold (4 steps from the top) and 11 at ff_hot (11 from the bottom)
    * - R25
      - medium
      - A part whose mid-scale step is 3% keeps code 15 at -2.06% where code 16 reads +0.88%, which fails the 2% limit.

@@ -43,55 +43,49 @@ signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck an
 
 ## Results
 
-The first table comes from `signoff run signoff/dialrange.toml` in .ci/run on a clean clone of the design as committed before the calibration logic, the model and the slow-point step rule were added (the Python search then picked the trim code). Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). A row is met when it holds at every corner that the limits name.
-
-| row | figure | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| function_typical | whole.error_pct | at most 20% | 4.30 | | | met |
-| function | whole.error_pct | at most 20% | 4.30 | 13.95 | 7.58 | met |
-| cal_frequency | trim.cal_error_pct | at most 2% | 0.52 | 0.91 | 0.32 | met |
-| linearity | trim.linearity_error_pct | at most 5% of reading | 0.88 | 1.14 | 1.05 | met |
-| supply_shift | supply.shift_pct | at most 1% | 0.15 | 0.06 | 0.28 | met |
-| startup | startup.period_error_pct | at most 2% | 0.06 | 0.15 | 0.12 | met |
-| bias_startup | startup.bias_settle_us | at most 12 us | 7.69 | 7.69 | 7.57 | met |
-| supply_current | current.idd_ua | at most 300 uA | 213.9 | | | met |
-| ota_offset | ota.offset_mv, sigma of 30 samples at range 0 and range 3 | at most 1 mV | 0.84, 0.76 | | | met |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 49.5 | 54.7 | 45.8 | met |
-| gain_spread_r0, r1, r3 (stretch, project) | gains.gain_pct_rN, sigma of 30 samples | at most 2% | 3.84, 1.86, 1.03 | 4.02, 1.92, 1.05 | | printed |
-
-The rows below were added after that run. Their figures come from `signoff sim` runs of one bench at a time on the same design (model and agree at the corners named, logic and flow once), except overlap_mismatch, whose 40 samples come from the model bench of the clean-clone .ci/run on d8b9ff4. That run's whole sign-off had not finished when this table was written.
+Every figure below comes from one run: `signoff run signoff/dialrange.toml` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for both configurations. Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). The trim bench runs the calibration logic itself through d_cosim (Icarus inside ngspice) against the whole circuit. A row is met when it holds at every corner that the limits name.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
+| function_typical, function | whole.error_pct | at most 20% | 4.30 | 13.95 | 7.59 | schematic |
+| cal_frequency | trim.cal_error_pct | at most 2% | 0.522 | 0.695 | 0.330 | schematic, extracted mirror |
+| linearity | trim.linearity_error_pct | at most 5% of reading | 0.777 | 1.081 | 0.992 | schematic |
 | overlap | model.overlap_pct | at least 10% | 43.17 | 43.44 | 44.13 | model |
-| overlap_mismatch | model.overlap_pct, 20 samples each at ss_cold, 0 C and 70 C | at least 10% | | 33.62 to 43.21 (40 samples) | | model |
+| overlap_mismatch | model.overlap_pct, 20 samples each at 0 C and 70 C | at least 10% | | 33.62 to 43.21 | | model |
+| supply_shift | supply.shift_pct | at most 1% | 0.150 | 0.057 | 0.310 | schematic |
+| startup | startup.period_error_pct | at most 2% | 0.050 | 0.118 | 0.055 | schematic |
+| bias_startup | startup.bias_settle_us | at most 12 us | 7.69 | 7.22 | 7.57 | schematic |
 | calibration_time | model.cal_done_us | at most 80 us | 53.67 | 55.01 | 53.35 | model with the logic in Icarus |
-| model_agreement | agree.error_pct | at most 1% | 0.159 | | | model and schematic |
+| supply_current | current.idd_ua | at most 300 uA | 213.9 | | | schematic |
+| model_agreement | agree.error_pct | at most 1% | 0.199 | | | model and schematic |
+| ota_offset | ota.offset_mv, sigma of 30 samples at range 0 and range 3 | at most 1 mV | 0.856, 0.770 | | | schematic |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 49.5 | 54.7 | 45.8 | schematic |
 | logic_bench, logic_reset | logic.failures, logic.unknown_outputs | 0 | 0, 0 | | | Icarus |
 | logic_setup_slack, logic_hold_slack, logic_routed | flow | at least 0 ns, 0 | 9.970, 0.193, 0 | | | routed logic, slow and fast Liberty |
 | resolution (stretch) | model.resolution_pct | at most 0.1% | 0.0114 | 0.0139 | 0.0120 | model, estimate |
 | trim_spread (stretch) | model.untrimmed_error_pct | at most 20% | 4.54 | 14.20 | 7.05 | model |
+| gain_spread_r0, r1, r3 (stretch, project) | gains.gain_pct_rN, sigma of 30 samples | at most 2% | 3.52, 1.41, 1.02 | 3.67, 1.45, 1.02 | | schematic; range 0 missed |
 
-The search picked code 19 at tt, 26 at ss_cold and 11 at ff_hot, each at least five steps from either end. The trim bench now runs the calibration logic itself through d_cosim (Icarus inside ngspice) against the whole circuit in place of the search in Python. At tt it picked code 19 and read 0.521% at the calibration point and 0.876% of reading over the linearity points (`signoff sim signoff/dialrange.toml trim --corner tt`, before its points below 2 MHz moved to 1 ns steps). The planted faults are the vset decoupling capacitor left out (loop_stability), the range 1 tap select wired to the range 0 tap (overlap), the compare point off by one in the logic (logic_bench), and two trim gate lines swapped in the layout (LVS of the mirror).
+The logic picked code 19 at tt, 27 at ss_cold (4 steps from the top) and 11 at ff_hot, and was done 44.9, 46.1 and 44.6 us after the start of the run. The band ends (0.83 R0 and 12.5 R0 of every range) read within 0.855%, 1.126% and 1.131%, with no point missed. doc/transfer.png plots every range's frequency and its error against the 1/R line at the three corners, and doc/calibration.png the picked code and calibration error at the corners and over the mismatch record. The planted faults are the vset decoupling capacitor left out (loop_stability), the range 1 tap select wired to the range 0 tap (overlap), the compare point off by one in the logic (logic_bench), and two trim gate lines swapped in the layout (LVS of the mirror); each was caught in that run.
 
-signoff/mirror.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS match (121 devices, 17 ports), 5,486 fF of wiring, trim_span 20.86%, 20.86% and 20.84% on the extraction, and its planted layout fault (two trim gate lines swapped) caught by LVS.
+`make mismatch` (outside CI, doc/mismatch.md) ran the trim bench for 8 fixed seeds at tt and ss_cold: calibration within 1.11% in all 16, but linearity over 5% in 4, each on range 0 (worst 8.19% at ss_cold), which signoff/pending lists.
 
-signoff/pending lists every open row and every part of the specification not built yet, so the verdict of signoff/dialrange.toml is SIGNOFF OPEN until they are done.
+signoff/mirror.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS match (121 devices, 17 ports), 5,486 fF of wiring, trim_span 20.86%, 20.86% and 20.84% on the extraction, and its planted layout fault caught by LVS.
+
+signoff/pending lists every open figure and item, each with its reason; CI prints it after the sign-off.
 
 ### Bench times
 
-Wall time of each run in the final clean-clone run of .ci/run, in seconds, with eight benches at a time on 8 cores and one ngspice thread each (the trim bench runs three of its points at once). The sign-off of the converter took 2,307 s and that of the mirror 34 s, and .ci/run took 2,416 s in all, over the 30 minutes aimed at. Most of the time is the trim bench, whose search runs one point after another, and whose 26 transients a corner include the band ends down to 0.4 MHz. Against the first circuit, a run of the same deck costs 1.28 times as much (about 13% from the extracted mirror and 16% from the wire loads).
+Wall time of each run in that clean-clone run of .ci/run, in seconds, from its folder's first and last file, with eight benches at a time on 8 cores and one ngspice thread each (the trim bench runs three of its points at once). The sign-off of the converter took 3,592 s and that of the mirror 39 s, and .ci/run took 3,701 s in all, twice the 30 minutes aimed at. Most of it is the trim bench: its search through the logic takes about 20 minutes at a 1 ns step, and its points below 2 MHz step at 1 ns at most.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole | 773 | 769 | 786 |
-| trim | 2264 | 2245 | 2273 |
-| supply | 684 | 690 | 425 |
-| startup | 857 | 915 | 952 |
-| current | 74 | | |
-| loop | 16 | 11 | 10 |
-| ota (60 samples) | about 1 each | | |
-| gains (60 samples) | about 12 each | | |
+| whole | 621 | 663 | 636 |
+| trim | 3426 | 3377 | 3439 |
+| supply | 790 | 796 | 789 |
+| startup | 1211 | 1152 | 1237 |
+| current | 118 | | |
+| model (without its 40 samples) | 62 | 106 | 94 |
 
 ### Integration step
 
@@ -105,6 +99,8 @@ The top-level benches use the trapezoidal rule with a step bounded by a share of
 | doc/design_review.rst | the review's failing cases, their fixes and the runs that cover them |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
 | doc/crossings.md | each block's bench and the whole bench at the corner crossings (`make crossings`) |
+| doc/mismatch.md | the trim search and linearity for 8 mismatch seeds at tt and ss_cold (`make mismatch`) |
+| doc/transfer.png, doc/calibration.png, doc/overlap.png | transfer curves and errors, picked codes, range overlap |
 | doc/mirror_layout.png | the drawn mirror |
 | signoff/pending | every row and part of the specification that is not met or not built yet |
 

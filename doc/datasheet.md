@@ -76,33 +76,33 @@ The self-checking testbench in Icarus runs 55 searches around an oscillator mode
 
 ## Characteristics
 
-The figures come from one sign-off run (`signoff run signoff/dialrange.toml` in .ci/run on a clean clone) at the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout. The README lists the same run row by row.
+The figures come from one sign-off run (`signoff run signoff/dialrange.toml` in .ci/run on a clean clone, SIGNOFF PASS) at the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout. The README lists the same run row by row.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| frequency error before calibration | trim code 16, mid-decade of every range | 4.30% | 13.95% | 7.58% | 20% |
-| frequency error after calibration | 110 kOhm on range 2 | 0.52% | 0.91% | 0.32% | 2% |
-| trim code picked (steps from the top) | | 19 (12) | 26 (5) | 11 (20) | |
-| linearity error | decade ends and mid-decade of every range | 0.88% | 1.14% | 1.05% | 5% of reading |
-| error at the band ends | 0.83 R0 and 12.5 R0 of every range | 0.88% | 1.13% at seven points (see below) | 1.18% | |
-| supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.15% | 0.06% | 0.28% | 1% |
-| period error at 15 us | 10 us supply ramp, 110 kOhm, and from a live supply with both capacitors at 0.7 V | 0.06% | 0.15% | 0.12% | 2% |
-| bias settling | within 2%, from the ramp's start | 7.69 us | 7.69 us | 7.57 us | 12 us |
+| frequency error before calibration | trim code 16, mid-decade of every range | 4.30% | 13.95% | 7.59% | 20% |
+| frequency error after calibration | 110 kOhm on range 2 | 0.52% | 0.70% | 0.33% | 2% |
+| trim code picked (steps from the top) | | 19 (12) | 27 (4) | 11 (20) | |
+| linearity error | decade ends and mid-decade of every range | 0.78% | 1.08% | 0.99% | 5% of reading |
+| error at the band ends | 0.83 R0 and 12.5 R0 of every range | 0.86% | 1.13% | 1.13% | |
+| supply shift | 3 MOhm on range 3, 1.62 to 1.98 V | 0.15% | 0.06% | 0.31% | 1% |
+| period error at 15 us | 10 us supply ramp, 110 kOhm, and from a live supply with both capacitors at 0.7 V | 0.05% | 0.12% | 0.06% | 2% |
+| bias settling | within 2%, from the ramp's start | 7.69 us | 7.22 us | 7.57 us | 12 us |
 | supply current | 1 kOhm on range 0, sensor included | 213.9 uA | | | 300 uA |
-| OTA offset, sigma of 30 samples | 1 kOhm on range 0 / 10 MOhm on range 3 | 0.84 mV / 0.76 mV | | | 1 mV |
+| OTA offset, sigma of 30 samples | 1 kOhm on range 0 / 10 MOhm on range 3 | 0.86 mV / 0.77 mV | | | 1 mV |
 | film loop phase margin | worst of 17 points | 49.5 deg | 54.7 deg | 45.8 deg | 45 deg |
 | return ratio of the loop through vset | largest over 17 points | -12.6 dB | -13.9 dB | -11.4 dB | |
 
-Figures from the model come from the model bench (`signoff sim signoff/dialrange.toml model --corner C --samples 0`, block decks on the schematic cells and the extracted mirror) and the agree bench at tt. Period jitter and resolution are estimates from .noise.
+Figures from the model come from the model bench (`signoff sim signoff/dialrange.toml model --corner C --samples 0`, block decks on the schematic cells and the extracted mirror) and the agree bench at tt, all in that same clean-clone run. Period jitter and resolution are estimates from .noise.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | source |
 |---|---|---|---|---|---|---|
 | overlap of neighbouring ranges | worst pair, 0.4 to 6 MHz | 43.2% | 43.4% | 44.1% | at least 10% | model |
-| overlap under mismatch | 20 fixed-seed samples each at ss_cold, 0 C and 70 C | | 33.6% to 43.2% | | at least 10% | model (model bench of the clean-clone CI run) |
+| overlap under mismatch | 20 fixed-seed samples each at ss_cold, 0 C and 70 C | | 33.6% to 43.2% | | at least 10% | model |
 | calibration done | from the start of the supply ramp | 53.7 us | 55.0 us | 53.4 us | 80 us | model with the logic |
 | error before calibration | code 16, 110 kOhm on range 2 | 4.54% | 14.20% | 7.05% | reported | model |
 | resolution, 1 ms reciprocal count | worst range and film | 0.011% | 0.014% | 0.012% | 0.1% (stretch) | model, estimate |
-| model against transistors | 0.4 to 6 MHz on range 2, code 19 | 0.16% | | | 1% | model and schematic |
+| model against transistors | 0.4 to 6 MHz on range 2, code 19 | 0.20% | | | 1% | model and schematic |
 
 doc/overlap.png plots the shared span of each neighbouring pair at the three corners and over the 40 mismatch samples (tools/plot_overlap.py on the model bench's run folders of the clean-clone CI run). The dotted line is the 41.7% of ideal neighbours.
 
@@ -114,15 +114,15 @@ Each range's gain (film voltage times mirror ratio) against range 2, from 30 fix
 
 | range | sigma at tt | 3 sigma at tt | sigma at ss_cold | 3 sigma at ss_cold |
 |---|---|---|---|---|
-| 0 | 3.84% | 11.5% | 4.02% | 12.1% |
-| 1 | 1.86% | 5.6% | 1.92% | 5.8% |
-| 3 | 1.03% | 3.1% | 1.05% | 3.2% |
+| 0 | 3.52% | 10.5% | 3.67% | 11.0% |
+| 1 | 1.41% | 4.2% | 1.45% | 4.4% |
+| 3 | 1.02% | 3.0% | 1.02% | 3.1% |
 
 Range 0 spreads most, because its output is a single 20/0.5 unit. In private copies of the mirror at tt on the schematic, a unit of four times the area took range 0's sigma from 3.30% to 2.08%, so the larger unit is left for the next layout. The OTA offset adds about 1.4% on range 0.
 
 ### Trim search and linearity under mismatch
 
-`make mismatch` runs the trim bench, with the logic's search through d_cosim, for 8 fixed mismatch seeds at tt and at ss_cold (schematic cells with the extracted mirror, without the band ends); doc/mismatch.md lists every seed. The calibration point stays within 1.11% of 4.545 MHz in all 16 runs, with codes from 14 to 22 at tt and 22 to 29 at ss_cold. The linearity error passes 5% of reading in 4 of the 16 runs (5.71% and 7.58% at tt, 5.53% and 8.19% at ss_cold, seeds 2 and 4 at both corners), each on range 0, whose three points move together with that range's gain. Without mismatch every corner reads within 1.2% (table above). A part whose range 0 reads beyond 5% must be corrected by a host that knows range 0's gain, for example from a second reference film on range 0; the converter does not trim ranges apart.
+`make mismatch` runs the trim bench, with the logic's search through d_cosim, for 8 fixed mismatch seeds at tt and at ss_cold (schematic cells with the extracted mirror, without the band ends); doc/mismatch.md lists every seed. The calibration point stays within 1.11% of 4.545 MHz in all 16 runs, with codes from 14 to 22 at tt and 22 to 29 at ss_cold. The linearity error passes 5% of reading in 4 of the 16 runs (5.71% and 7.58% at tt, 5.53% and 8.19% at ss_cold, seeds 2 and 4 at both corners), each on range 0, whose three points move together with that range's gain. Without mismatch every corner reads within 1.08% (table above). A part whose range 0 reads beyond 5% must be corrected by a host that knows range 0's gain, for example from a second reference film on range 0; the converter does not trim ranges apart.
 
 ### Drawn mirror
 
@@ -134,4 +134,4 @@ Range 0 spreads most, because its output is a single 20/0.5 unit. In private cop
 | trim steps | 1.11% to 1.73% over the three corners (mirror configuration, extracted) |
 | wiring capacitance | 5,486 fF (extraction) |
 
-The layout is plotted in doc/mirror_layout.png.
+The layout is plotted in doc/mirror_layout.png. doc/transfer.png plots every range's frequency and its error against the 1/R line at the three corners, and doc/calibration.png the picked code and calibration error at the corners and over the mismatch record (tools/plot_transfer.py and tools/plot_calibration.py on the trim bench's logs of the clean-clone run and on the mismatch runs; `make transfer-plot` and `make calibration-plot`).
