@@ -187,4 +187,4 @@ The first whole circuit was read as at a design review, with private simulations
      - medium
      - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.
      - The comparator is designed and tested from 0.35 to 6.5 mV/ns, and the trim bench prints the band ends.
-     - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns, also at the four crossings (no runt or missed swap, doc/crossings.md); trim bench band_error_pct. The point at 12.5 MOhm on range 3 at ss_cold that gave no reading was an integration artefact (failure note on slow trim points), and the trim bench's points below 2 MHz now step at 1 ns at most. The model bench takes the loop delay against the ramp slope.
+     - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns, also at the four crossings (no runt or missed swap, doc/crossings.md); trim bench band_error_pct. The point at 12.5 MOhm on range 3 at ss_cold that gave no reading was an integration artefact (failure note on slow trim points), and the trim bench's points below 2 MHz now step at 1 ns at most; in the clean-clone CI run every band end read at every corner, worst 1.131%. The model bench takes the loop delay against the ramp slope.
