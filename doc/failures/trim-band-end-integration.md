@@ -11,3 +11,5 @@ Each case was rerun from its own deck in plain ngspice.
 | 31.6 kOhm, range 1, tt, seed 6 | double edge | 10 periods, 641.7 to 641.9 ns | 10 periods, 639.7 to 641.6 ns | 10 periods, 641.5 to 641.9 ns |
 
 Gear was tried first for every point below 2 MHz. In a mismatch run under that rule, several seeds still stopped on a drift of up to 28%, and at 1 MOhm on range 2 at tt (code 19) gear held the latch half set, with q at 0.86 V, for over 2 us. Points below 2 MHz now keep the trapezoidal rule with trtol 1 and a step of at most 1 ns, the one setting under which every case above ran clean in at least one of its parts. Points above 2 MHz keep a 1500th of the period.
+
+Under the 1 ns rule, the clean-clone CI run read every band end at every corner (12.5 MOhm on range 3 at ss_cold at +1.006%), and the mismatch record ran its 16 seeds with no point stopped on drift.
