@@ -86,7 +86,7 @@ def worst(values):
 
 
 def worst_point(figures):
-    """The linearity point of largest error, as "range N hi", or "no value" without points."""
+    """The linearity point of largest error, as "range N hi (+E.EE)", or "no value" without points."""
     points = {name: value for name, value in figures.items() if POINT.match(name)}
     if not points:
         return "no value"
@@ -117,14 +117,15 @@ def render(rows, table, command):
     lines.append("|---|---|---|---|---|---|---|")
     summary = []
     for corner, samples in table:
-        for sample in samples:
+        verdicts = [verdict(sample, rows) for sample in samples]
+        for sample, result in zip(samples, verdicts):
             figures = sample["figures"]
             code = figures.get("code")
             lines.append(f"| {corner} | {sample['seed']} | {'no value' if code is None else int(code)} | "
                          f"{number(figures.get('cal_error_pct'))} | {number(figures.get('linearity_error_pct'))} | "
-                         f"{worst_point(figures)} | {verdict(sample, rows)} |")
-        unfinished = sum(1 for sample in samples if verdict(sample, rows) == NOT_FINISHED)
-        misses = sum(1 for sample in samples if verdict(sample, rows) not in ("met", NOT_FINISHED))
+                         f"{worst_point(figures)} | {result} |")
+        unfinished = verdicts.count(NOT_FINISHED)
+        misses = len(verdicts) - unfinished - verdicts.count("met")
         summary.append((corner, len(samples), unfinished, misses,
                         worst([sample["figures"].get("cal_error_pct") for sample in samples]),
                         worst([sample["figures"].get("linearity_error_pct") for sample in samples])))
