@@ -15,9 +15,13 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 CORNERS = ("slow", "fast")
 CORES = os.environ.get("FLOW_CORES", "3")
-# both below the bench's own limit of 30 minutes, so that a hang is reported here
-FLOW_TIMEOUT_S = 1200
-TIMING_TIMEOUT_S = 300
+# The flow's work is bounded by counts (the stock 30 congestion and 64 detailed
+# routing iterations); these are only hang guards. Alone on 3 cores the flow takes
+# 5.5 minutes of wall time and 8.5 of CPU time; in one sign-off run, sharing the
+# machine with the analog benches, it passed 20 minutes. Both guards sit below the
+# bench's own limit of 60 minutes, so that a hang is reported here with its stage.
+FLOW_TIMEOUT_S = 3000
+TIMING_TIMEOUT_S = 600
 # anything beyond this is OpenSTA's infinity, so no path was timed
 NO_PATH_NS = 1e6
 
@@ -57,8 +61,16 @@ class FlowError(Exception):
     pass
 
 
-def run(command, log, timeout, env=None):
-    """Run a command in its own process group, log its output, and return that output."""
+def last_stage(logs):
+    """Name of the newest stage log under a flow's logs folder, or 'none'."""
+    found = sorted(Path(logs).glob("**/*.log"), key=lambda path: path.stat().st_mtime) if logs else []
+    return found[-1].stem if found else "none"
+
+
+def run(command, log, timeout, env=None, stages=None):
+    """Run a command in its own process group, log its output, and return that output.
+
+    On a time-out the message names the newest log under stages, the step that was running."""
     with open(log, "w") as out:
         process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT,
                                    start_new_session=True)
@@ -67,7 +79,8 @@ def run(command, log, timeout, env=None):
         except subprocess.TimeoutExpired:
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
-            raise FlowError(f"{command[0]} timed out after {timeout} s, see {log}")
+            where = f" in stage {last_stage(stages)}" if stages else ""
+            raise FlowError(f"{command[0]} timed out after {timeout} s{where}, see {log}")
     text = Path(log).read_text(errors="replace")
     if code != 0:
         raise FlowError(f"{command[0]} exited with {code}, see {log}")
@@ -133,7 +146,7 @@ def main(overrides):
             f"WORK_HOME={work}", f"NUM_CORES={CORES}", *overrides]
 
     start = time.monotonic()
-    run(make, work / "flow.log", FLOW_TIMEOUT_S, env)
+    run(make, work / "flow.log", FLOW_TIMEOUT_S, env, stages=work / "logs")
     minutes = (time.monotonic() - start) / 60
     printed = run(make + ["print-RESULTS_DIR"] + [f"print-{corner.upper()}_LIB_FILES" for corner in CORNERS],
                   work / "print.log", 60, env)

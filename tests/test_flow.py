@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -85,3 +86,26 @@ def test_failed_command_fails(tmp_path):
 def test_hung_command_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="timed out"):
         flow.run(["sleep", "30"], tmp_path / "sleep.log", 0.5)
+
+
+def stage_logs(folder, names):
+    """Stage logs written in the order given, a second apart."""
+    for age, name in enumerate(reversed(names)):
+        path = folder / "sky130hd" / f"{name}.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+        os.utime(path, (1_000_000 - age, 1_000_000 - age))
+
+
+def test_last_stage_is_the_newest_log(tmp_path):
+    stage_logs(tmp_path / "a", ["5_1_grt", "5_2_route"])
+    assert flow.last_stage(tmp_path / "a") == "5_2_route"
+    stage_logs(tmp_path / "b", ["5_2_route", "5_1_grt"])
+    assert flow.last_stage(tmp_path / "b") == "5_1_grt"
+    assert flow.last_stage(tmp_path / "missing") == "none"
+
+
+def test_hung_flow_names_its_stage(tmp_path):
+    stage_logs(tmp_path / "logs", ["4_1_cts", "5_2_route"])
+    with pytest.raises(flow.FlowError, match=r"timed out after 0.5 s in stage 5_2_route"):
+        flow.run(["sleep", "30"], tmp_path / "sleep.log", 0.5, stages=tmp_path / "logs")
