@@ -94,10 +94,14 @@ flow:
 # overlap plot from a sign-off run's model bench folders
 MODEL_RUNS ?= build/signoff/dialrange/spec/model
 
-.PHONY: overlap-plot transfer-plot calibration-plot
+.PHONY: overlap-plot jitter-plot transfer-plot calibration-plot
 
 overlap-plot: venv
 	$(VENV_PYTHON) tools/plot_overlap.py $(MODEL_RUNS) --out doc/overlap.png
+
+jitter-plot: venv
+	$(VENV_PYTHON) tools/plot_jitter.py $(foreach corner,tt ss_cold ff_hot,$(corner)=$(MODEL_RUNS)/$(corner)/jitter.txt) \
+	  --out doc/jitter.png
 
 # transfer and calibration plots from a sign-off run's trim bench and the mismatch runs
 TRIM_RUNS ?= build/signoff/dialrange/spec/trim

@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 from measure import CAL_HZ, MeasureError, error_pct, reachable_codes, read_columns, rising_edges  # noqa: E402
 from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
-                       Timer, delay_from, least, resolution_pct)
+                       Timer, delay_from, least, period_jitter_s, resolution_pct)
 
 DECKS = HERE / "model"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -29,6 +29,8 @@ DELAY_STEPS = 200
 # films of each range in units of R0: the decade ends, mid-decade and beyond both band ends
 RANGE_POINTS = (0.75, 1.0, 1.78, 3.16, 5.62, 10.0, 13.3, 18.0)
 LEAKAGE_POINT = 10.0
+# films of each range, across its decade, where the capacitor current's noise is run for period jitter
+JITTER_POINTS = (1.0, 1.78, 3.16, 5.62, 10.0)
 LOGIC_BENCH = [ROOT / "benches/logic/cal_time_tb.sv", ROOT / "benches/logic/oscillator_model.sv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -70,7 +72,7 @@ alter vrange dc = {range}
 alter rsensor = {ohms:.6g}
 noise v(senseout) vreference dec 10 10 100meg
 setplot previous
-wrdata noise_{range}.dat onoise_spectrum
+wrdata noise_{name}.dat onoise_spectrum
 alter rsensor = 1e15
 """
 
@@ -259,12 +261,15 @@ def ranges_deck(code):
         for index, multiple in enumerate(RANGE_POINTS):
             points.append(RANGE_POINT.format(range=range_, log=math.log10(multiple * DECADE_START[range_]),
                                              name=point_name(range_, index)))
-        noises.append(RANGE_NOISE.format(range=range_, ohms=LEAKAGE_POINT * DECADE_START[range_]))
+        for multiple in JITTER_POINTS:
+            noises.append(RANGE_NOISE.format(range=range_, ohms=multiple * DECADE_START[range_],
+                                             name=point_name(range_, RANGE_POINTS.index(multiple))))
     return fill("ranges.sp", code=code, points="".join(points), noise="".join(noises), **common())
 
 
 def range_terms(text):
-    """Each range's mirror ratio and residue over its films, its tap ratio and its leakage at 10 R0."""
+    """Each range's mirror ratio and residue over its films, its tap ratio and its leakage at 10 R0,
+    and each range's capacitor currents at its films (RANGE_POINTS)."""
     names = [f"{point_name(range_, index)}_{term}" for range_ in range(4) for index in range(len(RANGE_POINTS))
              for term in RANGE_TERMS]
     values = printed(text, names)
@@ -279,7 +284,7 @@ def range_terms(text):
         ratio = [(i + leak) / (v / r) for i, leak, v, r in zip(current, leakage, film, ohms)]
         ranges.append(Range(ohms=ohms, ratio=ratio, residue=[v / t - 1 for v, t in zip(film, tap)],
                             tap=tap[place] / reference[place], leakage=leakage[place]))
-        currents.append(current[place])
+        currents.append(current)
     return ranges, currents
 
 
@@ -296,6 +301,27 @@ def comparator_spectrum(folder):
         raise MeasureError("comparator noise is garbled")
     gain = output[0] / referred[0]
     return frequencies, [each / gain for each in output]
+
+
+JITTER_HEADER = ("# period jitter estimated by the model bench (benches/model.py) from .noise at each film\n"
+                 "# range film_ohm frequency_hz jitter_s_rms\n")
+
+
+def jitter_rows(folder, converter, currents, threshold):
+    """(range, place in RANGE_POINTS, film, frequency, period jitter) at each range's JITTER_POINTS,
+    at the picked code."""
+    comparator = comparator_spectrum(folder)
+    rows = []
+    for range_ in range(4):
+        for multiple in JITTER_POINTS:
+            place = RANGE_POINTS.index(multiple)
+            ohms = multiple * DECADE_START[range_]
+            hertz = converter.frequency(range_, ohms, converter.code)
+            current = currents[range_][place]
+            seconds = period_jitter_s(hertz, current, converter.timer.slope(current), threshold,
+                                      spectrum(folder / f"noise_{point_name(range_, place)}.dat"), comparator)
+            rows.append((range_, place, ohms, hertz, seconds))
+    return rows
 
 
 def logic_time(folder, converter):
@@ -322,7 +348,7 @@ def logic_time(folder, converter):
 
 def calibrated_model(folder, supply):
     """The model from the calibration and delay decks, the search run on it, and the ranges measured
-    at the code it picked. Returns (converter, steps, err, capacitor current at 10 R0 of each range, vth)."""
+    at the code it picked. Returns (converter, steps, err, capacitor currents of each range at its films, vth)."""
     calibration, vref, vth, reset, charging, thresholds = calibration_terms(
         folder, run_deck(folder, "calibration", fill("calibration.sp", **common())))
     timer = Timer(reset=reset, charging=charging, threshold=thresholds, delay=None)
@@ -376,19 +402,35 @@ def main():
 
     figures.put("overlap_pct", overlaps, 3)
 
+    threshold = sum(timer.threshold) / 2
+
     def resolution():
         comparator = comparator_spectrum(folder)
+        place = RANGE_POINTS.index(LEAKAGE_POINT)
         found = []
         for range_ in range(4):
             hertz = converter.frequency(range_, LEAKAGE_POINT * DECADE_START[range_], code)
-            value = resolution_pct(hertz, currents[range_], timer.slope(currents[range_]), sum(timer.threshold) / 2,
-                                   spectrum(folder / f"noise_{range_}.dat"), comparator)
+            current = currents[range_][place]
+            value = resolution_pct(hertz, current, timer.slope(current), threshold,
+                                   spectrum(folder / f"noise_{point_name(range_, place)}.dat"), comparator)
             print(f"resolution_pct_r{range_} = {value:.5f}")
             found.append(value)
         print("resolution is an estimate from .noise at the held operating point, which has no periodic noise")
         return max(found)
 
     figures.put("resolution_pct", resolution, 5)
+
+    def jitter():
+        rows = jitter_rows(folder, converter, currents, threshold)
+        (folder / "jitter.txt").write_text(JITTER_HEADER + "".join(
+            f"{range_} {ohms:.6g} {hertz:.6g} {seconds:.6g}\n" for range_, _, ohms, hertz, seconds in rows))
+        for range_, place, _, _, seconds in rows:
+            print(f"jitter_ps_{point_name(range_, place)} = {seconds * 1e12:.2f}")
+        print("period jitter is an estimate from .noise at the held operating point, which has no periodic noise; "
+              "jitter.txt holds each point's film and frequency")
+        return max(seconds * hertz * 1e6 for _, _, _, hertz, seconds in rows)
+
+    figures.put("jitter_ppm", jitter, 2)
 
     def calibration_time():
         found = logic_time(folder, converter)

@@ -257,15 +257,15 @@ def band_power(frequencies, density, above, below=math.inf):
     return sum(level * width for _, width, level in pieces(frequencies, density, low=above, high=below))
 
 
-def resolution_pct(hertz, current, slope, threshold, current_noise, comparator_noise, gate=GATE_S):
-    """One sigma of a reciprocal count over the gate, in % of reading. This is an estimate.
+def fractional_variance(hertz, current, slope, threshold, current_noise, comparator_noise, gate):
+    """Allan variance of the frequency over a gate, from the noise of the capacitor current and of
+    the comparators. This is an estimate.
 
     current_noise is (frequencies, A/sqrt(Hz)) of the capacitor current, and comparator_noise
     (frequencies, V/sqrt(Hz)) of a comparator referred to its input. Current noise and the
     comparator's noise below half the oscillation frequency move the frequency (f follows I
     and 1/V_th); the comparator's noise from there to its own band moves each crossing by
-    v / slope on its own, which adds up over the 2 f T crossings of the gate. The count itself is
-    good to one clock tick.
+    v / slope on its own, which adds up over the 2 f T crossings of the gate.
     """
     frequencies, amplitude = current_noise
     fractional = allan_variance(frequencies, [(each / current) ** 2 for each in amplitude], gate)
@@ -273,6 +273,25 @@ def resolution_pct(hertz, current, slope, threshold, current_noise, comparator_n
     power = [each ** 2 for each in amplitude]
     fractional += allan_variance(frequencies, [each / threshold ** 2 for each in power], gate, below=hertz / 2)
     crossing = math.sqrt(band_power(frequencies, power, hertz / 2, COMPARATOR_BAND_HZ)) / slope
-    fractional += 2 * hertz * gate * crossing ** 2 / gate ** 2
+    return fractional + 2 * hertz * gate * crossing ** 2 / gate ** 2
+
+
+def resolution_pct(hertz, current, slope, threshold, current_noise, comparator_noise, gate=GATE_S):
+    """One sigma of a reciprocal count over the gate, in % of reading: the noise of
+    fractional_variance and a count that is good to one clock tick. This is an estimate."""
     count = 1 / (CLOCK_HZ * gate)
+    fractional = fractional_variance(hertz, current, slope, threshold, current_noise, comparator_noise, gate)
     return 100 * math.sqrt(count ** 2 + fractional)
+
+
+def period_jitter_s(hertz, current, slope, threshold, current_noise, comparator_noise):
+    """Period jitter in seconds rms: the period T times the Allan deviation over a gate of T.
+    This is an estimate.
+
+    For white noise of the frequency it is the rms deviation of one period from the mean, and
+    each crossing's own noise counts twice, as a period holds two; flicker and drift slower than
+    a period count only as far as they change one period against the next.
+    """
+    period = 1 / hertz
+    return period * math.sqrt(fractional_variance(hertz, current, slope, threshold, current_noise,
+                                                  comparator_noise, period))

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import dialrange  # noqa: E402
 import model as bench  # noqa: E402
 from dialrange import (Calibration, Converter, Delay, ModelError, Range, Timer, allan_variance, delay_from,  # noqa: E402
-                       least, resolution_pct, solve_frequency)
+                       least, period_jitter_s, resolution_pct, solve_frequency)
 from measure import MeasureError, worst  # noqa: E402
 
 RATIOS = (0.1, 0.5, 2.5, 12.5)
@@ -315,7 +315,8 @@ def test_range_points_give_the_nominal_ratios():
     ranges, currents = bench.range_terms(range_text())
     assert [each.ratio[0] for each in ranges] == pytest.approx(list(RATIOS), rel=1e-9)
     assert [each.tap for each in ranges] == pytest.approx([level / VREF for level in LEVELS], rel=1e-9)
-    assert currents[2] == pytest.approx(0.5e-6, rel=1e-9)
+    assert currents[2][bench.RANGE_POINTS.index(bench.LEAKAGE_POINT)] == pytest.approx(0.5e-6, rel=1e-9)
+    assert currents[2][0] == pytest.approx(0.5e-6 * 10 / 0.75, rel=1e-9)
 
 
 def test_range_point_without_a_value_fails():
@@ -333,3 +334,80 @@ def test_comparator_noise_counts_within_its_band_only():
     crossing = math.sqrt(1e-12 * (1e8 - 1e6)) / 1e6
     expected = 100 * math.sqrt((count / 100) ** 2 + 2 * 1e6 * 1e-3 * crossing ** 2 / 1e-6)
     assert resolution_pct(1e6, 1e-6, 1e6, 0.5, quiet, within) == pytest.approx(expected, rel=1e-3)
+
+
+def test_white_current_noise_sets_the_period_jitter():
+    # 1 pA/sqrt(Hz) on 1 uA is 1e-12 /Hz of fractional frequency: sqrt(1e-12 * T / 2) = 707 ps at 1 MHz
+    frequencies = [10 ** (step / 10) for step in range(0, 90)]
+    noisy = (frequencies, [1e-12] * len(frequencies))
+    quiet = ([1.0, 1e9], [1e-30, 1e-30])
+    assert period_jitter_s(1e6, 1e-6, 1e6, 0.5, noisy, quiet) == pytest.approx(math.sqrt(0.5e-18), rel=0.02)
+    # twice the frequency, half the period: white noise gives 1/sqrt(2) of the jitter
+    assert period_jitter_s(2e6, 1e-6, 1e6, 0.5, noisy, quiet) == pytest.approx(math.sqrt(0.25e-18), rel=0.02)
+    # twice the current with the same noise halves the fractional noise
+    assert period_jitter_s(1e6, 2e-6, 1e6, 0.5, noisy, quiet) == pytest.approx(math.sqrt(0.5e-18) / 2, rel=0.02)
+
+
+def test_each_period_holds_two_crossings():
+    quiet = ([1.0, 1e10], [1e-30, 1e-30])
+    within = ([1e6, 1e8], [1e-6, 1e-6])
+    # 1 uV/sqrt(Hz) over 99 MHz is 9.95 mV, 9.95 ns at 1 mV/ns, twice in a period
+    crossing = math.sqrt(1e-12 * (1e8 - 1e6)) / 1e6
+    assert period_jitter_s(1e6, 1e-6, 1e6, 0.5, quiet, within) == pytest.approx(math.sqrt(2) * crossing, rel=1e-3)
+    # twice the slope halves the crossing's share
+    assert period_jitter_s(1e6, 1e-6, 2e6, 0.5, quiet, within) == pytest.approx(crossing / math.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("spectrum", [([1.0, 1e9], [1e-12, math.nan]), ([1e9, 1.0], [1e-12, 1e-12]),
+                                      ([1.0], [1e-12])])
+def test_garbled_noise_gives_no_period_jitter(spectrum):
+    quiet = ([1.0, 1e9], [1e-30, 1e-30])
+    with pytest.raises(ModelError):
+        period_jitter_s(1e6, 1e-6, 1e6, 0.5, spectrum, quiet)
+
+
+class FlatConverter:
+    """A converter at 1 MHz on every range and film, with a 1 V/us ramp."""
+    code = 16
+
+    class timer:
+        @staticmethod
+        def slope(current):
+            return 1e6
+
+    @staticmethod
+    def frequency(range_, ohms, code):
+        return 1e6
+
+
+def noise_files(folder, current_density, skip=None):
+    frequencies = [10 ** (step / 10) for step in range(0, 90)]
+    # the comparator's output noise at twice its input's: quiet either way
+    folder.joinpath("comparator_noise.dat").write_text(
+        "".join(f"{f:.6e} 2e-30 {f:.6e} 1e-30\n" for f in frequencies))
+    for range_ in range(4):
+        for multiple in bench.JITTER_POINTS:
+            name = bench.point_name(range_, bench.RANGE_POINTS.index(multiple))
+            if name != skip:
+                folder.joinpath(f"noise_{name}.dat").write_text(
+                    "".join(f"{f:.6e} {current_density:.6e}\n" for f in frequencies))
+
+
+def test_jitter_rows_at_every_range_and_film(tmp_path):
+    noise_files(tmp_path, 1e-12)
+    currents = [[1e-6] * len(bench.RANGE_POINTS) for _ in range(4)]
+    currents[3] = [2e-6] * len(bench.RANGE_POINTS)
+    rows = bench.jitter_rows(tmp_path, FlatConverter, currents, 0.5)
+    assert len(rows) == 4 * len(bench.JITTER_POINTS)
+    assert [row[0] for row in rows[:len(bench.JITTER_POINTS)]] == [0] * len(bench.JITTER_POINTS)
+    assert rows[0][2] == pytest.approx(1e3) and rows[-1][2] == pytest.approx(1e7)
+    # 1 pA/sqrt(Hz) on 1 uA at 1 MHz is 707 ps; on 2 uA half that
+    assert rows[0][4] == pytest.approx(math.sqrt(0.5e-18), rel=0.02)
+    assert rows[-1][4] == pytest.approx(math.sqrt(0.5e-18) / 2, rel=0.02)
+
+
+def test_jitter_rows_without_a_noise_file_fail(tmp_path):
+    noise_files(tmp_path, 1e-12, skip="r2p3")
+    currents = [[1e-6] * len(bench.RANGE_POINTS) for _ in range(4)]
+    with pytest.raises(MeasureError, match="noise_r2p3.dat is missing"):
+        bench.jitter_rows(tmp_path, FlatConverter, currents, 0.5)

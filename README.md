@@ -100,7 +100,7 @@ The top-level benches use the trapezoidal rule with a step bounded by a share of
 | doc/failures/ | one note for each design failure met, with its cause and fix |
 | doc/crossings.md | each block's bench and the whole bench at the corner crossings (`make crossings`) |
 | doc/mismatch.md | the trim search and linearity for 8 mismatch seeds at tt and ss_cold (`make mismatch`) |
-| doc/transfer.png, doc/calibration.png, doc/overlap.png | transfer curves and errors, picked codes, range overlap |
+| doc/transfer.png, doc/calibration.png, doc/overlap.png, doc/jitter.png | transfer curves and errors, picked codes, range overlap, period jitter against frequency |
 | doc/mirror_layout.png | the drawn mirror |
 | signoff/pending | every row and part of the specification that is not met or not built yet |
 
