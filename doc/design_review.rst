@@ -146,7 +146,7 @@ The first whole circuit was read as at a design review, with private simulations
    * - R18
      - high
      - Range 0's gain against range 2 has a sigma near 2.8% under mismatch, so a few percent of parts would read beyond 5% on range 0, and no row sees it.
-     - A gains bench measures each range's gain against range 2 under 30 fixed-seed samples at tt and ss_cold, and the datasheet gives the sigma of each range. The spread was not reduced. A doubled OTA input pair took range 0 only from 3.30% to 3.28% and cost 0.7 degrees of phase margin at ff_hot, because most of the offset comes from the load, which must stay at the pass device's density. The range-0 output unit dominates (2.68% of the 3.30%). A 40/1 unit (four times the area) gave 2.08% in a private copy but needs a diode V_SG of 1.095 V at ss_cold against 1.066 V now, and a new layout, so it is left for the next layout.
+     - A gains bench measures each range's gain against range 2 under 30 fixed-seed samples at tt and ss_cold, and the datasheet gives the sigma of each range. The spread was not reduced. A doubled OTA input pair took range 0 only from 3.30% to 3.28% and cost 0.7 degrees of phase margin at ff_hot, because most of the offset comes from the load, which must stay at the pass device's density. The range-0 output unit dominates (2.68% of the 3.30%). A 40/1 unit (four times the area) gave 2.08% in a private copy but needs a diode V_SG of 1.095 V at ss_cold against 1.066 V now, and a new layout. A series-parallel ladder of sixteen 16.4/0.5 fingers, drawn and extracted, read 1.43% at tt and 1.40% at ss_cold, but its ratio moved by 22% over range 0's decade at ss_cold (model bench range points), because a stack does not follow the 0.5 um diode over a decade of current, so it was not kept; a smaller spread needs the whole array scaled.
      - gains bench, stretch rows gain_spread_r0, r1 and r3 (30 samples at tt and ss_cold, extracted mirror): range 0 3.52% and 3.67%, range 1 1.41% and 1.45%, range 3 1.02% and 1.02% in the clean-clone CI run; datasheet, spread under mismatch. make mismatch (doc/mismatch.md) shows the cost: linearity over 5% on range 0 in 4 of 16 seeds (worst 8.19% at ss_cold), listed in signoff/pending
    * - R19
      - medium
