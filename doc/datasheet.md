@@ -122,7 +122,7 @@ Each range's gain (film voltage times mirror ratio) against range 2, from 30 fix
 | 1 | 1.41% | 4.2% | 1.45% | 4.4% |
 | 3 | 1.02% | 3.0% | 1.02% | 3.1% |
 
-Range 0 spreads most, because its output is a single 20/0.5 unit. In private copies of the mirror at tt on the schematic, a unit of four times the area took range 0's sigma from 3.30% to 2.08%, and a series-parallel ladder of sixteen 16.4/0.5 fingers, drawn and extracted, to 1.43% (1.40% at ss_cold); but the ladder's ratio moved by 22% over range 0's decade at ss_cold, because a stack does not follow the diode's short finger over a decade of current, so neither is used. A smaller spread needs the whole array scaled. The OTA offset adds about 1.4% on range 0.
+Range 0 spreads most, because its output is a single 20/0.5 unit. In private copies of the mirror at tt on the schematic, a unit of four times the area took range 0's sigma from 3.30% to 2.08%, and a series-parallel ladder of sixteen 16.4/0.5 fingers, drawn and extracted, to 1.43% (1.40% at ss_cold); but the ladder's ratio moved by 22% over range 0's decade at ss_cold, because a stack does not follow the diode's short finger over a decade of current, so neither is used (the failure note on range 0 under mismatch names the runs). A smaller spread needs the whole array scaled. The OTA offset adds about 1.4% on range 0.
 
 ### Trim search and linearity under mismatch
 
