@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings import parse_figures  # noqa: E402
+from corner_runs import corner_runs  # noqa: E402
 from mismatch import read_samples  # noqa: E402
 
 
@@ -31,10 +32,7 @@ def main():
     args = parser.parse_args()
 
     columns = []
-    for run in args.runs:
-        corner, _, log = run.partition("=")
-        if not log:
-            sys.exit(f"'{run}' is not CORNER=LOG")
+    for corner, log in corner_runs(args.runs):
         figures = figures_of(log)
         columns.append((corner, [(figures["code"], figures["cal_error_pct"])]))
     for corner in args.mismatch_corners:

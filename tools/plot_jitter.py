@@ -11,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FixedLocator, NullFormatter, NullLocator  # noqa: E402
+from corner_runs import corner_runs  # noqa: E402
 
 RANGES = 4
 STYLES = ("-", "--", ":")
@@ -46,10 +47,7 @@ def main():
     args = parser.parse_args()
 
     tables = []
-    for run in args.runs:
-        corner, _, path = run.partition("=")
-        if not path:
-            sys.exit(f"{run}: give CORNER=PATH")
+    for corner, path in corner_runs(args.runs):
         tables.append((corner, read_table(path)))
 
     figure, (absolute, relative) = plt.subplots(1, 2, figsize=(10, 3.6), dpi=80)

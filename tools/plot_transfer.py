@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from corner_runs import corner_runs  # noqa: E402
 from matplotlib.ticker import ScalarFormatter  # noqa: E402
 
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
@@ -41,10 +42,8 @@ def main():
     args = parser.parse_args()
 
     figure, (curve, error) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)
-    for number, run in enumerate(args.runs):
-        corner, _, log = run.partition("=")
-        if not log:
-            sys.exit(f"'{run}' is not CORNER=LOG")
+    runs = corner_runs(args.runs)
+    for number, (corner, log) in enumerate(runs):
         errors, calibrated = read_log(log)
         marker = MARKERS[number % len(MARKERS)]
         for range_, start in enumerate(DECADE_START):
@@ -59,7 +58,7 @@ def main():
                            label=corner if range_ == 0 else None)
 
     curve.set_xlabel("film resistance (Ohm)")
-    curve.set_ylabel(f"frequency (MHz), {args.runs[0].partition('=')[0]}")
+    curve.set_ylabel(f"frequency (MHz), {runs[0][0]}")
     curve.yaxis.set_major_formatter(ScalarFormatter())
     curve.yaxis.set_minor_formatter(ScalarFormatter())
     curve.grid(True, which="both", alpha=0.3)
