@@ -24,9 +24,9 @@ Each block's shortest bench and the whole-circuit bench are run once at four cro
 | loop_delay_fast | timer_block.delay_fast_ns | at most 2 ns | 1.802 | 1.957 | 1.9 | 1.906 | 1.957 | met |
 | loop_delay_slow | timer_block.delay_slow_ns | at most 5 ns | 3.316 | 0.6338 | 3.395 | 2.471 | 3.395 | met |
 | trip_shift | timer_block.trip_shift_mv | at most 1 mV | 0.05 | 0.1 | 0.3 | 1.05 | 1.05 | missed |
-| timer_start_zero | timer_block.start_zero_ok | at least 1 | 0 | 0 | 0 | 0 | 0 | missed |
+| timer_start_zero | timer_block.start_zero_ok | at least 1 | 1 | 1 | 1 | 1 | 1 | met |
 | timer_start_both_high | timer_block.start_both_high_ok | at least 1 | 1 | 1 | 1 | 1 | 1 | met |
-| timer_start_ramp | timer_block.start_ramp_ok | at least 1 | 0 | 0 | 0 | 0 | 0 | missed |
+| timer_start_ramp | timer_block.start_ramp_ok | at least 1 | 1 | 1 | 1 | 1 | 1 | met |
 | function | whole.error_pct | at most 20 % | 13.75 | 7.244 | 8.336 | 14.72 | 14.72 | met |
 
 ## Misses
@@ -38,14 +38,6 @@ The rows below missed their limit or printed no value at the crossing named.
 - film_settle at slow_passives_low: 3.295 (at most 2 us)
 - film_settle at fast_passives_high: 2.493 (at most 2 us)
 - trip_shift at fast_passives_high: 1.05 (at most 1 mV)
-- timer_start_zero at slow_cold_high_supply: 0 (at least 1)
-- timer_start_zero at fast_hot_low_supply: 0 (at least 1)
-- timer_start_zero at slow_passives_low: 0 (at least 1)
-- timer_start_zero at fast_passives_high: 0 (at least 1)
-- timer_start_ramp at slow_cold_high_supply: 0 (at least 1)
-- timer_start_ramp at fast_hot_low_supply: 0 (at least 1)
-- timer_start_ramp at slow_passives_low: 0 (at least 1)
-- timer_start_ramp at fast_passives_high: 0 (at least 1)
 
 ## Other figures
 
@@ -121,7 +113,7 @@ These are printed by the benches for the record and hold no limit here.
 |---|---|---|---|---|
 | point | 0.4998 | 0.4956 | 0.4995 | 0.4985 |
 | trip_offset_mv | -0.175 | -4.375 | -0.475 | -1.525 |
-| edge | 9.517e-08 | 9.226e-08 | 9.554e-08 | 9.419e-08 |
+| edge | 1.234e-05 | 1.23e-05 | 1.221e-05 | 1.229e-05 |
 | fall1 | 4.043e-07 | 3.2e-07 | 3.247e-07 | 1.371e-07 |
 | fall2 | 6.639e-07 | 5.292e-07 | 5.312e-07 | 3.997e-07 |
 | period_ns | 259.5 | 209.1 | 206.6 | 262.6 |
@@ -133,25 +125,25 @@ These are printed by the benches for the record and hold no limit here.
 | swapnext | 4.424e-07 | 3.154e-07 | 3.602e-07 | 2.057e-07 |
 | swapafter | 5.326e-07 | 3.883e-07 | 4.32e-07 | 2.967e-07 |
 | swapalast | 1.299e-05 | 1.306e-05 | 1.294e-05 | 1.306e-05 |
-| swapprevious | 1.289e-05 | 1.299e-05 | 1.287e-05 | 1.297e-05 |
+| swapprevious | 1.29e-05 | 1.299e-05 | 1.287e-05 | 1.297e-05 |
 | periods_0p35 | 70 | 89 | 89 | 69 |
 | runts_0p35 | 0 | 0 | 0 | 0 |
 | missed_0p35 | 0 | 0 | 0 | 0 |
 | cross45 | 1.297e-05 | 1.305e-05 | 1.293e-05 | 1.305e-05 |
 | cross49 | 1.298e-05 | 1.306e-05 | 1.294e-05 | 1.306e-05 |
-| delay_0p35_ns | 3.182 | -0.4747 | 3.052 | 2.218 |
+| delay_0p35_ns | 3.187 | -0.4747 | 3.052 | 2.218 |
 | periods_0p5 | 70 | 89 | 89 | 69 |
 | runts_0p5 | 0 | 0 | 0 | 0 |
 | missed_0p5 | 0 | 0 | 0 | 0 |
-| delay_0p5_ns | 3 | 0.4881 | 2.887 | 2.434 |
+| delay_0p5_ns | 3.1 | 0.4881 | 2.887 | 2.434 |
 | periods_5 | 69 | 87 | 88 | 69 |
 | runts_5 | 0 | 0 | 0 | 0 |
 | missed_5 | 0 | 0 | 0 | 0 |
-| delay_5_ns | 1.823 | 1.952 | 1.854 | 1.979 |
+| delay_5_ns | 1.822 | 1.952 | 1.854 | 1.979 |
 | periods_6p5 | 69 | 87 | 87 | 70 |
 | runts_6p5 | 0 | 0 | 0 | 0 |
 | missed_6p5 | 0 | 0 | 0 | 0 |
-| delay_6p5_ns | 1.748 | 1.901 | 1.776 | 1.879 |
+| delay_6p5_ns | 1.735 | 1.901 | 1.776 | 1.879 |
 | cross | 9.186e-08 | 9.163e-08 | 9.215e-08 | 9.172e-08 |
 
 | whole | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
