@@ -87,6 +87,8 @@ Wall time of each run in that clean-clone run of .ci/run, in seconds, from its f
 | current | 118 | | |
 | model (without its 40 samples) | 62 | 106 | 94 |
 
+The logic's OpenROAD flow, which has no corner, took 4.8 minutes on 3 cores in that run. A later clean-clone run, which shared the machine with other simulations, took up to 1,499 s for the supply bench and past 30 minutes for the startup bench, so the startup, supply and whole benches allow 60 minutes a run (failure note on the start-up bench's time-out).
+
 ### Integration step
 
 The top-level benches use the trapezoidal rule with a step bounded by a share of the period. At 0.5 MHz the osc output rings past the rails by up to 0.13 V at a 600th of the period, which is numerical: at 1 MOhm on range 2 at tt the reading was 0.49460 MHz at that step and 0.49495 MHz at a step four times finer. Below 2 MHz the trapezoidal rule at that step also let a swap come early or late in a few runs, and gear held the latch half set in one, so the trim bench's points below 2 MHz step at 1 ns at most with trtol 1 (failure note on slow trim points). The search through d_cosim steps at 1 ns, because the logic reads every edge on its 50 MHz clock.

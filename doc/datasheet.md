@@ -106,7 +106,7 @@ Figures from the model come from the model bench (`signoff sim signoff/dialrange
 | period jitter, one period, rms | worst range and film, in ppm of the period | 1,338 ppm | 1,291 ppm | 1,824 ppm | reported | model, estimate (runs below) |
 | period jitter, one period, rms | films near 5 MHz / near 0.5 MHz | 157-270 / 1,999-2,666 ps | 156-250 / 1,710-2,575 ps | 259-367 / 2,838-3,307 ps | reported | model, estimate (runs below) |
 
-The period jitter rows come from the model bench run on its own at each corner after that clean-clone run (`signoff sim signoff/dialrange.toml model --corner C --samples 0`, with the same block decks and the current noise run at five films of each decade); it printed the same resolution figures as the clean-clone run. The jitter of one period is the period times the Allan deviation of the frequency over one period, from the capacitor current's noise and each comparator's noise referred to its input, at the held operating point. It is an estimate: .noise sees no periodic noise, and the switching of the capacitors is not in it. In ppm of the period it changes little across a decade, so the jitter in ps scales close to the period; which noise source leads at each point was not split out. doc/jitter.png plots it against frequency on every range at the three corners (tools/plot_jitter.py on each run's jitter.txt; `make jitter-plot` on a sign-off run's model folders).
+The period jitter rows come from the model bench run on its own at each corner after that clean-clone run (`signoff sim signoff/dialrange.toml model --corner C --samples 0`, with the same block decks and the current noise run at five films of each decade); it printed the same resolution figures as the clean-clone run, and a later clean-clone CI run, whose model bench has these noise runs, wrote the same jitter.txt at all three corners. The jitter of one period is the period times the Allan deviation of the frequency over one period, from the capacitor current's noise and each comparator's noise referred to its input, at the held operating point. It is an estimate: .noise sees no periodic noise, and the switching of the capacitors is not in it. In ppm of the period it changes little across a decade, so the jitter in ps scales close to the period; which noise source leads at each point was not split out. doc/jitter.png plots it against frequency on every range at the three corners (tools/plot_jitter.py on each run's jitter.txt; `make jitter-plot` on a sign-off run's model folders).
 
 doc/overlap.png plots the shared span of each neighbouring pair at the three corners and over the 40 mismatch samples (tools/plot_overlap.py on the model bench's run folders of the clean-clone CI run). The dotted line is the 41.7% of ideal neighbours.
 
