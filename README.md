@@ -43,7 +43,7 @@ signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck an
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/dialrange.toml` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for both configurations. Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). The trim bench runs the calibration logic itself through d_cosim (Icarus inside ngspice) against the whole circuit. A row is met when it holds at every corner that the limits name.
+Every figure below comes from one run: `signoff run signoff/dialrange.toml` in .ci/run on a clean clone with an empty HOME, which ended in SIGNOFF PASS for both configurations. A later clean-clone run of .ci/run, after the model bench gained its period jitter runs and the longer benches their longer time-outs, again ended in SIGNOFF PASS for both and printed the same text for each of the 19 rows. Every block is simulated from its schematic with estimated wire loads, except the mirror, which is simulated from its extracted layout (Magic's capacitance-only extraction, fingers merged). The trim bench runs the calibration logic itself through d_cosim (Icarus inside ngspice) against the whole circuit. A row is met when it holds at every corner that the limits name.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -76,18 +76,18 @@ signoff/pending lists every open figure and item, each with its reason; CI print
 
 ### Bench times
 
-Wall time of each run in that clean-clone run of .ci/run, in seconds, from its folder's first and last file, with eight benches at a time on 8 cores and one ngspice thread each (the trim bench runs three of its points at once). The sign-off of the converter took 3,592 s and that of the mirror 39 s, and .ci/run took 3,701 s in all, twice the 30 minutes aimed at. Most of it is the trim bench: its search through the logic takes about 20 minutes at a 1 ns step, and its points below 2 MHz step at 1 ns at most.
+Wall time of each run in the later of those clean-clone runs of .ci/run, in seconds, from its folder's first and last file, with eight benches at a time on 8 cores and one ngspice thread each (the trim bench runs three of its points at once). The sign-off of the converter took 3,755 s and that of the mirror 37 s, and .ci/run took 3,857 s in all, twice the 30 minutes aimed at. Most of it is the trim bench: its search through the logic takes about 20 minutes at a 1 ns step, and its points below 2 MHz step at 1 ns at most.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole | 621 | 663 | 636 |
-| trim | 3426 | 3377 | 3439 |
-| supply | 790 | 796 | 789 |
-| startup | 1211 | 1152 | 1237 |
-| current | 118 | | |
-| model (without its 40 samples) | 62 | 106 | 94 |
+| whole | 549 | 520 | 575 |
+| trim | 3636 | 3568 | 3627 |
+| supply | 927 | 938 | 934 |
+| startup | 1555 | 1467 | 1441 |
+| current | 115 | | |
+| model (without its 40 samples) | 69 | 82 | 82 |
 
-The logic's OpenROAD flow, which has no corner, took 4.8 minutes on 3 cores in that run. A later clean-clone run, which shared the machine with other simulations, took up to 1,499 s for the supply bench and past 30 minutes for the startup bench, so the startup, supply and whole benches allow 60 minutes a run (failure note on the start-up bench's time-out).
+The logic's OpenROAD flow, which has no corner, took 6.7 minutes on 3 cores in that run. The startup bench's 26 minutes at tt are close to the 30 minutes a deck bench is allowed by default, and a clean-clone run on a machine shared with other simulations took it past that, so the startup, supply and whole benches allow 60 minutes a run (failure note on the start-up bench's time-out).
 
 ### Integration step
 
