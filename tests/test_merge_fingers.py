@@ -69,3 +69,56 @@ def test_garbled_lines_fail(broken):
 def test_missing_cell_fails():
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(cell(f"X0 a g vdd vdd {FINGER}"), "timer")
+
+
+# merge check
+
+def merged_pair(*lines):
+    extracted = cell(*lines)
+    return extracted, merge_fingers.merge(extracted, "mirror")[0]
+
+
+def test_merge_keeps_every_device_class():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}", f"X1 vdd g a vdd {FINGER}", f"X2 b g vdd vdd {FINGER}",
+                                    f"X3 vdd vdd vdd vdd {FINGER}")
+    assert merge_fingers.differences(extracted, merged, "mirror") == []
+    assert merge_fingers.device_totals(extracted, "mirror") == (
+        {("sky130_fd_pr__pfet_01v8", 0.5, "g", "vdd", ("a", "vdd")): 40.0,
+         ("sky130_fd_pr__pfet_01v8", 0.5, "g", "vdd", ("b", "vdd")): 20.0}, 1)
+
+
+def test_dropped_finger_fails():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}", f"X1 a g vdd vdd {FINGER}", f"X2 a g vdd vdd {FINGER}")
+    broken = merged.replace("m=3 mult=3", "m=2 mult=2")
+    assert broken != merged
+    [found] = merge_fingers.differences(extracted, broken, "mirror")
+    assert "60 in the extraction, 40 merged" in found
+
+
+def test_finger_on_other_terminals_fails():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}", f"X1 b g vdd vdd {FINGER}")
+    broken = merged.replace("X1 b g vdd", "X1 b a vdd")
+    assert broken != merged
+    assert len(merge_fingers.differences(extracted, broken, "mirror")) == 2
+
+
+def test_extra_device_and_other_length_fail():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}")
+    assert merge_fingers.differences(extracted, merged + cell(f"X9 a g vdd vdd {FINGER}"), "mirror")
+    assert merge_fingers.differences(extracted, merged.replace("l=0.5", "l=1"), "mirror")
+
+
+def test_kept_shorted_dummy_and_unequal_mult_fail():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}")
+    assert merge_fingers.differences(extracted, merged.replace(".ends", f"X9 vdd vdd vdd vdd {FINGER}\n.ends"),
+                                     "mirror") == ["1 shorted devices were kept"]
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.differences(extracted, merged.replace("mult=1", "mult=2"), "mirror")
+
+
+def test_check_of_missing_cell_or_garbled_device_fails():
+    extracted, merged = merged_pair(f"X0 a g vdd vdd {FINGER}")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.differences(extracted, merged.replace("mirror", "other"), "mirror")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.differences(extracted, merged.replace("w=20", "w=twenty"), "mirror")
