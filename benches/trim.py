@@ -14,6 +14,9 @@ from measure import (CAL_HZ, MeasureError, error_pct, read_columns, rising_edges
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TEST_OHMS = 110e3
+# The sensor carries a film far from the test resistor while cal is high, so a search or a
+# calibration point that reads the sensor in place of the test pin picks another code.
+FAR_OHMS = 1e3
 DECADE_START = [1e3, 10e3, 100e3, 1e6]
 POINTS = {"lo": 1.0, "mid": 10 ** 0.5, "hi": 10.0}
 # readings are valid from 6 MHz down to 0.4 MHz
@@ -93,7 +96,7 @@ def logic_search(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "search.sp"
     deck.write_text(SEARCH_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                       root=ROOT, cells=STANDARD_CELLS, ohms=TEST_OHMS, design=design,
+                                       root=ROOT, cells=STANDARD_CELLS, ohms=FAR_OHMS, design=design,
                                        nearly=0.9 * vdd, step=f"{SEARCH_STEP_S:.3e}", stop=f"{SEARCH_STOP_S:.4e}"))
     log = folder / "search.log"
     with open(log, "w") as out:
@@ -139,12 +142,17 @@ def main():
     print(f"code_from_top = {TOP_CODE - code}")
     print(f"search_err = {err}")
 
-    period = simulate(folder, f"cal_{code}", 2, code, 1, TEST_OHMS, CAL_HZ)
-    if period is None:
-        raise MeasureError(f"no oscillation at the picked code {code}")
-    calibrated = 1 / period
+    # the calibration point, and the test resistor's value on the sensor with cal low
+    cases = [(f"cal_{code}", 1, FAR_OHMS), (f"sensor_{code}", 0, TEST_OHMS)]
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        found = list(pool.map(lambda case: simulate(folder, case[0], 2, code, case[1], case[2], CAL_HZ), cases))
+    if None in found:
+        raise MeasureError(f"no oscillation at the picked code {code} in {cases[found.index(None)][0]}")
+    calibrated, sensor = (1 / period for period in found)
     print(f"cal_freq_mhz = {calibrated / 1e6:.5f}")
     print(f"cal_error_pct = {abs(error_pct(calibrated, CAL_HZ)):.3f}")
+    print(f"sensor_freq_mhz = {sensor / 1e6:.5f}")
+    print(f"sensor_vs_cal_pct = {error_pct(sensor, calibrated):.3f}")
 
     # the linearity points and the band ends share one pool, the longest runs first
     sets = [("lin", POINTS, False)] + ([("band", BAND_ENDS, True)] if BAND else [])
