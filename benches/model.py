@@ -13,19 +13,26 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 from measure import CAL_HZ, MeasureError, error_pct, reachable_codes, read_columns, rising_edges  # noqa: E402
-from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
-                       Timer, delay_from, least, period_jitter_s, resolution_pct)
+from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range, Timer, least,  # noqa: E402
+                       period_jitter_s, resolution_pct)
+from trim import BAND_ENDS, POINTS, TEST_OHMS  # noqa: E402
 
 DECKS = HERE / "model"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODES = 32
-# frequencies of the delay table beyond both band ends and at the calibration point, each reached
-# on range 2 at code 16 by a film chosen from the calibration point's current
-DELAY_HZ = (0.37e6, 0.9e6, 2.2e6, CAL_HZ, 6.5e6)
-# a transient holds the rest of capb's first ramp, then the half-periods of capa and capb that are
-# measured, with a quarter to spare for the delay and for mismatch between the two comparators
-DELAY_HALVES = 3.0
-DELAY_STEPS = 200
+# ramps of the timer deck in mV/ns, each from an ideal current sized on 1.47 pF (a capacitor with
+# the steering node); the deck reads back the slope that each current gave
+RAMP_MV_PER_NS = (0.25, 0.5, 1.2, 2.5, 4.5, 7.0)
+RAMP_SIZING_F = 1.47e-12
+# the rest of capb's ramp from 0.42 V, then a whole ramp of capa and of capb, with a quarter to spare
+RAMP_SPAN_V = 0.85
+RAMP_STEPS = 200
+RAMP_MAX_STEP_S = 1e-9
+# depths under the comparator's balance between which the ramp is read and extrapolated to it
+RAMP_READ_V = (0.15, 0.05)
+# loop delay budget, 2 ns at 4.5 mV/ns and 5 ns at 0.5 mV/ns, linear in 1/slope
+BUDGET_S = 1.625e-9
+BUDGET_S_V_PER_S = 1.6875e-9 * 1e6
 # films of each range in units of R0: the decade ends, mid-decade and beyond both band ends
 RANGE_POINTS = (0.75, 1.0, 1.78, 3.16, 5.62, 10.0, 13.3, 18.0)
 LEAKAGE_POINT = 10.0
@@ -34,22 +41,11 @@ JITTER_POINTS = (1.0, 1.78, 3.16, 5.62, 10.0)
 LOGIC_BENCH = [ROOT / "benches/logic/cal_time_tb.sv", ROOT / "benches/logic/oscillator_model.sv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-DELAY_POINT = """
-* film {ohms:.6g} ohm
-alter vlog dc = {log:.9f}
-alter rq = 1
-alter rqb = 1
-alter rcapa = 1m
-alter rcapb = 1m
-op
-let current_{index} = i(vcapa)
-print current_{index}
-alter rq = 1e15
-alter rqb = 1e15
-alter rcapa = 1e15
-alter rcapb = 1e15
+TIMER_POINT = """
+* {label:g} mV/ns
+alter icharge dc = {current:.6e}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata delay_{index}.dat v(xdut.cha) v(xdut.chb)
+wrdata timer_{index}.dat v(xdut.capa) v(xdut.capb) v(xdut.cha) v(xdut.chb)
 destroy all
 """
 
@@ -200,55 +196,92 @@ def falling_edges(times, values, level):
     return rising_edges(times, [-value for value in values], -level)
 
 
-def measured_halves(path, supply):
-    """The half-periods of capa and capb that follow capb's first hand-over, each from one capacitor's
-    hand-over (its phase falling) to the other's, with the other connected in between."""
-    times, cha, times_b, chb = read_columns(path, 2)
-    if times != times_b:
-        raise MeasureError(f"{path}: the phases do not share one time axis")
+def slope_label(slope):
+    return f"{slope:g}".replace(".", "p")
+
+
+def timer_deck():
+    points = []
+    for index, slope in enumerate(RAMP_MV_PER_NS):
+        rate = slope * 1e6
+        ramp = (RAMP_SPAN_V / 2) / rate
+        points.append(TIMER_POINT.format(label=slope, current=rate * RAMP_SIZING_F, step=min(ramp / RAMP_STEPS, RAMP_MAX_STEP_S),
+                                         stop=1.25 * RAMP_SPAN_V / rate + 20e-9, index=index))
+    return fill("timer.sp", points="".join(points), **common())
+
+
+def ramp_delay(times, ramp, start, end, balance):
+    """Slope of one ramp and its loop delay, from the ramp's crossing of the comparator's balance,
+    extrapolated from RAMP_READ_V under it, to the hand-over at `end`."""
+    inside = [(time, value) for time, value in zip(times, ramp) if start <= time <= end]
+    levels = [balance - depth for depth in RAMP_READ_V]
+    moments = []
+    for level in levels:
+        found = [edge for edge in rising_edges([time for time, _ in inside], [value for _, value in inside], level)
+                 if not moments or edge > moments[-1]]
+        if not found:
+            raise MeasureError(f"the ramp did not reach {level:.3f} V before its hand-over at {end * 1e9:.2f} ns")
+        moments.append(found[0])
+    slope = (levels[1] - levels[0]) / (moments[1] - moments[0])
+    return slope, end - (moments[1] + RAMP_READ_V[1] / slope)
+
+
+def ramp_delays(path, supply, balances):
+    """(slope, delay) of capa's and then capb's first whole ramp, each handed over when its phase falls."""
+    times, capa, times_b, capb, times_c, cha, times_d, chb = read_columns(path, 4)
+    if not times == times_b == times_c == times_d:
+        raise MeasureError(f"{path}: the signals do not share one time axis")
     level = supply / 2
     edges = {name: (rising_edges(times, phase, level), falling_edges(times, phase, level))
              for name, phase in (("a", cha), ("b", chb))}
     if not edges["b"][1]:
         raise MeasureError(f"{path}: capb never handed over")
     moments = [edges["b"][1][0]]
+    spans = []
     for name in "ab":
-        connects, hands = (
-            [edge for edge in found if edge > moments[-1]] for found in edges[name])
-        if not connects or not hands or connects[0] > hands[0]:
+        connects = [edge for edge in edges[name][0] if edge > moments[-1]]
+        hands = [edge for edge in edges[name][1] if connects and edge > connects[0]]
+        if not connects or not hands:
             raise MeasureError(f"{path}: cap{name} was not charged and handed on within the run")
+        spans.append((connects[0], hands[0]))
         moments.append(hands[0])
-    return moments[1] - moments[0], moments[2] - moments[1]
+    return tuple(ramp_delay(times, ramp, start, end, balance)
+                 for ramp, (start, end), balance in zip((capa, capb), spans, balances))
 
 
-def delay_films(converter):
-    """Films that put range 2 at code 16 at each frequency of the delay table, from the calibration
-    point's current and the test pin standing in for the film."""
-    ideal = converter.calibration_current(16) / (2 * converter.timer.charge)
-    return [CAL_OHMS * ideal / hertz for hertz in DELAY_HZ]
+def delay_budget(slope):
+    return BUDGET_S + BUDGET_S_V_PER_S / slope
 
 
-def delay_deck(films):
-    points = []
-    for index, (ohms, hertz) in enumerate(zip(films, DELAY_HZ)):
-        half = 1 / (2 * hertz)
-        points.append(DELAY_POINT.format(index=index, ohms=ohms, log=math.log10(ohms), step=half / DELAY_STEPS,
-                                         stop=DELAY_HALVES * half))
-    return fill("delay.sp", points="".join(points), **common())
+def timer_delays(folder, text, supply, count=len(RAMP_MV_PER_NS)):
+    """Each comparator's loop delay against its ramp slope."""
+    names = ["balance_low_level", "balance_high_level"]
+    names += [f"balance_{side}_{place}" for side in "ab" for place in ("low", "high", "level", "middle")]
+    values = printed(text, names)
+    balances = [balance([(values["balance_low_level"], values[f"balance_{side}_low"]),
+                         (values[f"balance_{side}_level"], values[f"balance_{side}_middle"]),
+                         (values["balance_high_level"], values[f"balance_{side}_high"])]) for side in "ab"]
+    found = [ramp_delays(folder / f"timer_{index}.dat", supply, balances) for index in range(count)]
+    return tuple(Delay(slopes=[pair[side][0] for pair in found], delays=[pair[side][1] for pair in found])
+                 for side in range(2))
 
 
-def delay_table(folder, text, timer, supply, count=len(DELAY_HZ)):
-    """Loop delay against slope, from each measured period and its dc charging current."""
-    currents = printed(text, [f"current_{index}" for index in range(count)])
-    slopes, delays = [], []
-    for index in range(count):
-        current = currents[f"current_{index}"]
-        if current <= 0:
-            raise MeasureError(f"no charging current in delay run {index}")
-        period = sum(measured_halves(folder / f"delay_{index}.dat", supply))
-        delays.append(delay_from(current / (2 * timer.charge), 1 / period))
-        slopes.append(timer.slope(current))
-    return Delay(slopes=slopes, delays=delays)
+def check_budget(delays):
+    """A loop delay that is negative or over twice its budget fails the bench."""
+    bad = [f"cap{side} {delay * 1e9:.3f} ns at {slope / 1e6:.3f} mV/ns"
+           for side, table in zip("ab", delays) for slope, delay in zip(table.slopes, table.delays)
+           if not 0 <= delay <= 2 * delay_budget(slope)]
+    if bad:
+        raise MeasureError(f"loop delay negative or over twice its budget: {', '.join(bad)}")
+
+
+def print_delays(delays):
+    for side, table in zip("ab", delays):
+        for nominal, slope, delay in zip(RAMP_MV_PER_NS, table.slopes, table.delays):
+            label = slope_label(nominal)
+            print(f"ramp_mv_per_ns_{side}_{label} = {slope / 1e6:.4f}")
+            print(f"delay_ns_{side}_{label} = {delay * 1e9:.3f}")
+            print(f"delay_budget_ns_{side}_{label} = {delay_budget(slope) * 1e9:.3f}")
 
 
 def point_name(range_, index):
@@ -347,14 +380,17 @@ def logic_time(folder, converter):
 
 
 def calibrated_model(folder, supply):
-    """The model from the calibration and delay decks, the search run on it, and the ranges measured
+    """The model from the calibration and timer decks, the search run on it, and the ranges measured
     at the code it picked. Returns (converter, steps, err, capacitor currents of each range at its films, vth)."""
     calibration, vref, vth, reset, charging, thresholds = calibration_terms(
         folder, run_deck(folder, "calibration", fill("calibration.sp", **common())))
-    timer = Timer(reset=reset, charging=charging, threshold=thresholds, delay=None)
+    before = cpu_seconds()
+    delays = timer_delays(folder, run_deck(folder, "timer", timer_deck()), supply)
+    print(f"timer_cpu_s = {cpu_seconds() - before:.1f}")
+    print_delays(delays)
+    check_budget(delays)
+    timer = Timer(reset=reset, charging=charging, threshold=thresholds, delay=delays)
     converter = Converter(vref=vref, timer=timer, calibration=calibration)
-    text = run_deck(folder, "delay", delay_deck(delay_films(converter)))
-    timer.delay = delay_table(folder, text, timer, supply)
     code, steps, err = converter.search()
     converter.ranges, currents = range_terms(run_deck(folder, "ranges", ranges_deck(code)))
     converter.code = code
@@ -371,10 +407,29 @@ def print_terms(converter, vth):
         print(f"c_{side}_pf = {c_reset * 1e12:.4f}")
         print(f"c_{side}_steering_pf = {(c_charging - c_reset) * 1e12:.4f}")
         print(f"threshold_{side}_offset_mv = {(level - vth) * 1e3:.3f}")
-    for hertz, slope, value in zip(DELAY_HZ, timer.delay.slopes, timer.delay.delays):
-        label = f"{hertz / 1e6:.3f}".rstrip("0").rstrip(".").replace(".", "p")
-        print(f"ramp_mv_per_ns_{label}mhz = {slope / 1e6:.3f}")
-        print(f"delay_ns_{label}mhz = {value * 1e9:.3f}")
+
+
+def trim_points(converter, code):
+    """(name, model frequency, error against the model's own 1/R line through its calibration point) at
+    every linearity point and band end that the trim bench reads, named as the trim bench names them."""
+    calibrated = converter.calibration_frequency(code)
+    rows = []
+    for prefix, points in (("lin", POINTS), ("band", BAND_ENDS)):
+        for range_, start in enumerate(DECADE_START):
+            for label, multiple in points.items():
+                ohms = start * multiple
+                line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
+                hertz = converter.frequency(range_, ohms, code)
+                rows.append((f"{prefix}_r{range_}_{label}", hertz, error_pct(hertz, line)))
+    return rows
+
+
+def print_trim_points(converter, code):
+    print(f"model_cal_freq_mhz = {converter.calibration_frequency(code) / 1e6:.5f}")
+    for name, hertz, error in trim_points(converter, code):
+        prefix, rest = name.split("_", 1)
+        print(f"model_{prefix}_mhz_{rest} = {hertz / 1e6:.5f}")
+        print(f"model_{prefix}_err_pct_{rest} = {error:.3f}")
 
 
 def main():
@@ -401,6 +456,11 @@ def main():
         return least(value for value, _ in found)
 
     figures.put("overlap_pct", overlaps, 3)
+
+    try:
+        print_trim_points(converter, code)
+    except ModelError as error:
+        figures.failed.append(f"trim points: {error}")
 
     threshold = sum(timer.threshold) / 2
 

@@ -43,23 +43,6 @@ def interpolate(x, xs, ys, reach=1.0):
     return ys[index - 1] + share * (ys[index] - ys[index - 1])
 
 
-def solve_frequency(ideal, delay):
-    """f from f (1 + 2 f t_d) = f0, where f0 = I / (2 C V_th) is the frequency without delay."""
-    if ideal <= 0:
-        raise ModelError("the capacitor current is not positive")
-    root = 1 + 8 * ideal * delay
-    if root <= 0:
-        raise ModelError(f"a delay of {delay:.3e} s leaves no frequency at {ideal:.4e} Hz")
-    return 2 * ideal / (1 + math.sqrt(root))
-
-
-def delay_from(ideal, measured):
-    """The t_d that makes solve_frequency(ideal, t_d) return the measured frequency."""
-    if ideal <= 0 or measured <= 0:
-        raise ModelError("a frequency is not positive")
-    return (ideal / measured - 1) / (2 * measured)
-
-
 @dataclass
 class Delay:
     """Loop delay against the ramp slope on the charging capacitor, in V/s and s.
@@ -84,24 +67,33 @@ class Timer:
 
     reset is each capacitor's own C, the part that its reset empties every period. charging
     adds the steering node, whose charge is handed on from one capacitor to the next, so it
-    sets the ramp slope but not the charge of a period.
+    sets the ramp slope but not the charge of a period. threshold is each comparator's balance,
+    and delay each comparator's loop delay, from the ramp's crossing of the balance to the
+    hand-over, against its ramp slope.
+
+    Through the loop delay the current still charges the capacitor and the steering node
+    together, and the reset empties only the capacitor's share, so a half-period is
+    C V_th / I + t_d C / C_charging.
     """
     reset: tuple
     charging: tuple
     threshold: tuple
-    delay: Delay
-
-    @property
-    def charge(self):
-        """C V_th of a mean half-period."""
-        return sum(c * v for c, v in zip(self.reset, self.threshold)) / 2
+    delay: tuple
 
     def slope(self, current):
         return current * 2 / sum(self.charging)
 
+    def half_periods(self, current):
+        if current <= 0:
+            raise ModelError("the capacitor current is not positive")
+        return [c * level / current + c / total * table.at(current / total)
+                for c, total, level, table in zip(self.reset, self.charging, self.threshold, self.delay)]
+
     def frequency(self, current):
-        ideal = current / (2 * self.charge)
-        return solve_frequency(ideal, self.delay.at(self.slope(current)))
+        period = sum(self.half_periods(current))
+        if period <= 0:
+            raise ModelError("the loop delays leave no period")
+        return 1 / period
 
 
 @dataclass
@@ -131,7 +123,7 @@ class Calibration:
 
 
 class Converter:
-    """f = k_r V_r / (2 R C V_th) / (1 + 2 f t_d), each term from the block decks of one corner and sample.
+    """f = k_r V_r / (2 R C V_th) / (1 + 2 f t_d C / C_charging), each term from the block decks of one corner and sample.
 
     The ranges are measured at one code, and other codes scale every mirror ratio by the
     ratio that range 2 shows at the calibration point, as the trim does by sizing the diode.

@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import dialrange  # noqa: E402
 import model as bench  # noqa: E402
-from dialrange import (Calibration, Converter, Delay, ModelError, Range, Timer, allan_variance, delay_from,  # noqa: E402
-                       least, period_jitter_s, resolution_pct, solve_frequency)
+from dialrange import (Calibration, Converter, Delay, ModelError, Range, Timer, allan_variance, least,  # noqa: E402
+                       period_jitter_s, resolution_pct)
 from measure import MeasureError, worst  # noqa: E402
 
 RATIOS = (0.1, 0.5, 2.5, 12.5)
@@ -18,9 +18,13 @@ LEVELS = (0.05, 0.1, 0.2, 0.4)
 VREF = 1.2
 
 
+def flat(delay):
+    return Delay(slopes=[1e4, 1e8], delays=[delay, delay])
+
+
 def ideal_timer(capacitance=1e-12, threshold=0.5, delay=0.0):
     return Timer(reset=(capacitance, capacitance), charging=(capacitance, capacitance),
-                 threshold=(threshold, threshold), delay=Delay(slopes=[1e4, 1e8], delays=[delay, delay]))
+                 threshold=(threshold, threshold), delay=(flat(delay), flat(delay)))
 
 
 def ideal_converter(timer=None, scale=1.0):
@@ -55,17 +59,35 @@ def test_doubled_mirror_ratio_doubles_the_frequency_without_delay():
 
 
 def test_delay_of_a_quarter_period_leaves_two_thirds():
-    # f (1 + 2 f t_d) = f0 with t_d = 1 / (4 f) gives f = f0 / 1.5
-    ideal = 3e6
-    delay = 1 / (4 * (ideal / 1.5))
-    assert solve_frequency(ideal, delay) == pytest.approx(2e6, rel=1e-12)
-    assert delay_from(ideal, 2e6) == pytest.approx(delay, rel=1e-12)
-
-
-def test_delay_slows_the_converter_by_the_computed_fraction():
+    # each half is C V_th / I + t_d, so t_d = 1 / (4 f0) gives f = f0 / 1.5
     fast = ideal_converter().frequency(2, 100e3, 16)
-    slow = ideal_converter(ideal_timer(delay=1 / (4 * fast / 1.5))).frequency(2, 100e3, 16)
+    slow = ideal_converter(ideal_timer(delay=1 / (4 * fast))).frequency(2, 100e3, 16)
     assert slow == pytest.approx(fast / 1.5, rel=1e-9)
+
+
+def test_steering_node_keeps_its_share_of_the_delay():
+    # 1 pF of 1.4 pF is reset, so 1.4 ns of delay lengthens the half by 1 ns
+    timer = Timer(reset=(1e-12, 1e-12), charging=(1.4e-12, 1.4e-12), threshold=(0.5, 0.5),
+                  delay=(flat(1.4e-9), flat(2.8e-9)))
+    halves = timer.half_periods(1e-6)
+    assert halves == pytest.approx([500e-9 + 1e-9, 500e-9 + 2e-9], rel=1e-12)
+    assert timer.frequency(1e-6) == pytest.approx(1 / 1003e-9, rel=1e-12)
+
+
+def test_each_comparator_keeps_its_own_threshold_and_delay():
+    timer = Timer(reset=(1e-12, 1.2e-12), charging=(1e-12, 1.2e-12), threshold=(0.5, 0.45),
+                  delay=(flat(1e-9), flat(3e-9)))
+    assert timer.half_periods(1e-6) == pytest.approx([501e-9, 543e-9], rel=1e-12)
+    swapped = Timer(reset=(1.2e-12, 1e-12), charging=(1.2e-12, 1e-12), threshold=(0.45, 0.5),
+                    delay=(flat(3e-9), flat(1e-9)))
+    assert swapped.frequency(1e-6) == pytest.approx(timer.frequency(1e-6), rel=1e-12)
+
+
+def test_no_current_or_no_period_fails():
+    with pytest.raises(ModelError):
+        ideal_timer().frequency(0.0)
+    with pytest.raises(ModelError):
+        ideal_timer(delay=-1e-6).frequency(1e-6)
 
 
 def test_trim_scales_the_ranges_by_the_calibration_point():
@@ -227,61 +249,121 @@ def test_garbled_code_sweep_fails(tmp_path):
         bench.calibration_terms(tmp_path, "")
 
 
-def write_phases(path, edges):
-    """cha and chb from (time, cha, chb) corners, sampled finely."""
+def write_ramps(path, ramps, step=0.05e-9, stop=None):
+    """capa, capb, cha and chb of a timer run: each ramp is (capacitor, start, slope, hand-over),
+    charging from 0.15 V from its start, its phase high from start to hand-over."""
+    stop = stop or max(end for _, _, _, end in ramps) + 5e-9
     rows = []
-    for index in range(len(edges) - 1):
-        (t0, a0, b0), (t1, a1, b1) = edges[index], edges[index + 1]
-        for step in range(10):
-            share = step / 10
-            time = t0 + share * (t1 - t0)
-            rows.append(f"{time:.6e} {a0 + share * (a1 - a0):.6f} {time:.6e} {b0 + share * (b1 - b0):.6f}")
+    for index in range(round(stop / step) + 1):
+        time = index * step
+        levels = {"a": 0.0, "b": 0.0}
+        phases = {"a": 0.0, "b": 0.0}
+        for side, start, slope, end in ramps:
+            if start <= time <= end + 2e-9:
+                levels[side] = 0.15 + slope * (min(time, end) - start)
+            if start <= time < end:
+                phases[side] = 1.8
+        rows.append(" ".join(f"{time:.6e} {value:.6f}" for value in
+                             (levels["a"], levels["b"], phases["a"], phases["b"])))
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_halves_run_from_one_handover_to_the_next(tmp_path):
-    path = tmp_path / "delay_0.dat"
-    write_phases(path, [(0, 0, 1.8), (100e-9, 0, 1.8), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 1.8, 0),
-                        (300e-9, 1.8, 0), (301e-9, 0, 0), (302e-9, 0, 0), (303e-9, 0, 1.8), (520e-9, 0, 1.8),
-                        (521e-9, 0, 0), (530e-9, 0, 0)])
-    assert bench.measured_halves(path, 1.8) == pytest.approx((200e-9, 220e-9), rel=1e-6)
+def first_ramps(delay_a, delay_b, slope=4.5e6):
+    """capb's end of a ramp, then capa and capb each from 0.15 V to 0.5 V and on for their delay."""
+    ramp = 0.35 / slope
+    a_end = 12e-9 + ramp + delay_a
+    b_end = a_end + 2e-9 + ramp + delay_b
+    return [("b", -50e-9, slope, 10e-9), ("a", 12e-9, slope, a_end), ("b", a_end + 2e-9, slope, b_end)]
 
 
-def test_halves_without_the_second_handover_fail(tmp_path):
-    path = tmp_path / "delay_0.dat"
-    write_phases(path, [(0, 0, 1.8), (100e-9, 0, 1.8), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 1.8, 0),
-                        (300e-9, 1.8, 0), (301e-9, 0, 0), (310e-9, 0, 0)])
+def test_ramp_delay_runs_from_the_balance_crossing_to_the_hand_over(tmp_path):
+    path = tmp_path / "timer_0.dat"
+    write_ramps(path, first_ramps(1.5e-9, 2.5e-9))
+    (slope_a, delay_a), (slope_b, delay_b) = bench.ramp_delays(path, 1.8, (0.5, 0.5))
+    assert slope_a == pytest.approx(4.5e6, rel=1e-3)
+    assert delay_a == pytest.approx(1.5e-9, abs=0.02e-9)
+    assert delay_b == pytest.approx(2.5e-9, abs=0.02e-9)
+    write_ramps(path, first_ramps(2.5e-9, 1.5e-9))
+    (_, delay_a), (_, delay_b) = bench.ramp_delays(path, 1.8, (0.5, 0.5))
+    assert (delay_a, delay_b) == pytest.approx((2.5e-9, 1.5e-9), abs=0.02e-9)
+
+
+def test_ramp_delay_counts_from_each_comparators_own_balance(tmp_path):
+    # a balance 9 mV under 0.5 V at 4.5 mV/ns starts the delay 2 ns earlier
+    path = tmp_path / "timer_0.dat"
+    write_ramps(path, first_ramps(1.5e-9, 1.5e-9))
+    (_, delay_a), (_, delay_b) = bench.ramp_delays(path, 1.8, (0.491, 0.5))
+    assert (delay_a, delay_b) == pytest.approx((3.5e-9, 1.5e-9), abs=0.02e-9)
+
+
+def test_ramp_delays_without_the_second_hand_over_fail(tmp_path):
+    path = tmp_path / "timer_0.dat"
+    write_ramps(path, first_ramps(1.5e-9, 1.5e-9)[:2], stop=200e-9)
     with pytest.raises(MeasureError):
-        bench.measured_halves(path, 1.8)
+        bench.ramp_delays(path, 1.8, (0.5, 0.5))
 
 
-def test_halves_with_the_phases_swapped_fail(tmp_path):
-    path = tmp_path / "delay_0.dat"
-    write_phases(path, [(0, 1.8, 0), (100e-9, 1.8, 0), (101e-9, 0, 0), (102e-9, 0, 0), (103e-9, 0, 1.8),
-                        (300e-9, 0, 1.8), (301e-9, 0, 0), (310e-9, 0, 0)])
+def test_ramp_delays_with_the_capacitors_swapped_fail(tmp_path):
+    path = tmp_path / "timer_0.dat"
+    write_ramps(path, [("a", -50e-9, 4.5e6, 10e-9), ("b", 12e-9, 4.5e6, 92e-9)], stop=200e-9)
     with pytest.raises(MeasureError):
-        bench.measured_halves(path, 1.8)
+        bench.ramp_delays(path, 1.8, (0.5, 0.5))
 
 
-def test_delay_table_of_an_ideal_timer_is_zero(tmp_path):
-    current, capacitance, threshold = 1e-6, 1e-12, 0.5
-    half = capacitance * threshold / current
-    write_phases(tmp_path / "delay_0.dat", [(0, 0, 1.8), (10e-9, 0, 1.8), (10.001e-9, 0, 0), (10.002e-9, 1.8, 0),
-                                            (10e-9 + half, 1.8, 0), (10.001e-9 + half, 0, 0),
-                                            (10.002e-9 + half, 0, 1.8), (10e-9 + 2 * half, 0, 1.8),
-                                            (10.001e-9 + 2 * half, 0, 0), (20e-9 + 2 * half, 0, 0)])
-    timer = ideal_timer(capacitance, threshold)
-    timer.charging = (1.4e-12, 1.4e-12)
-    table = bench.delay_table(tmp_path, "current_0 = 1e-06\n", timer, 1.8, count=1)
-    assert table.delays[0] == pytest.approx(0.0, abs=1e-12)
-    assert table.slopes[0] == pytest.approx(current / 1.4e-12)
+def test_ramp_handed_over_before_its_read_levels_fails(tmp_path):
+    # a comparator that trips 100 mV early leaves no ramp to extrapolate
+    path = tmp_path / "timer_0.dat"
+    write_ramps(path, first_ramps(-0.1 / 4.5e6, 1.5e-9))
+    with pytest.raises(MeasureError):
+        bench.ramp_delays(path, 1.8, (0.5, 0.5))
 
 
-def test_delay_films_put_range_2_at_each_frequency():
-    films = bench.delay_films(ideal_converter())
-    # code 16 reads 4.545 MHz at 110 kOhm, and the film scales as 1/f
-    assert films[3] == pytest.approx(110e3 * 5e6 / 1.1 / 4.545e6, rel=1e-9)
-    assert films[0] / films[4] == pytest.approx(6.5 / 0.37, rel=1e-9)
+def test_missing_ramp_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.ramp_delays(tmp_path / "timer_0.dat", 1.8, (0.5, 0.5))
+
+
+def test_budget_is_2_ns_at_4p5_and_5_ns_at_0p5_mv_per_ns():
+    assert bench.delay_budget(4.5e6) == pytest.approx(2e-9, rel=1e-12)
+    assert bench.delay_budget(0.5e6) == pytest.approx(5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("delays", [[1e-9, -0.01e-9], [-0.01e-9, 1e-9], [1e-9, 4.1e-9], [4.1e-9, 1e-9]])
+def test_delay_negative_or_over_twice_its_budget_fails(delays):
+    tables = (Delay(slopes=[4.5e6], delays=[delays[0]]), Delay(slopes=[4.5e6], delays=[delays[1]]))
+    with pytest.raises(MeasureError):
+        bench.check_budget(tables)
+
+
+def test_delays_within_twice_their_budget_pass():
+    bench.check_budget((Delay(slopes=[4.5e6, 0.5e6], delays=[0.0, 9.9e-9]),
+                        Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9])))
+
+
+def test_timer_delays_without_the_balance_fail(tmp_path):
+    write_ramps(tmp_path / "timer_0.dat", first_ramps(1.5e-9, 1.5e-9))
+    with pytest.raises(MeasureError):
+        bench.timer_delays(tmp_path, "balance_low_level = 0.46\n", 1.8, count=1)
+
+
+def test_trim_points_of_an_ideal_part_lie_on_its_line():
+    rows = bench.trim_points(ideal_converter(), 16)
+    names = [name for name, _, _ in rows]
+    assert len(names) == 20 and len(set(names)) == 20
+    assert "lin_r0_lo" in names and "band_r3_bottom" in names and "lin_r2_mid" in names
+    for name, hertz, error in rows:
+        assert error == pytest.approx(0.0, abs=1e-9)
+    frequencies = dict((name, hertz) for name, hertz, _ in rows)
+    assert frequencies["lin_r3_lo"] == pytest.approx(5e6, rel=1e-9)
+    assert frequencies["band_r1_bottom"] == pytest.approx(0.4e6, rel=1e-9)
+
+
+def test_trim_points_show_a_range_read_high():
+    converter = ideal_converter()
+    converter.ranges[1].ratio = [each * 1.02 for each in converter.ranges[1].ratio]
+    errors = dict((name, error) for name, _, error in bench.trim_points(converter, 16))
+    assert errors["lin_r1_mid"] == pytest.approx(2.0, rel=1e-9)
+    assert errors["lin_r0_mid"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_template_with_a_missing_value_fails():

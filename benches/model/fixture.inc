@@ -57,7 +57,3 @@ vcapb capblevel 0 0
 rcapb capblevel xdut.capb 1m
 hsense senseout 0 vcapa 1
 rsenseout senseout 0 1k
-
-* transients start with capb charging from mid-ramp, so the half-periods that follow are whole ones
-* and the mirror's slow nodes start near their mean over a period
-.ic v(xdut.xtimer.q)=0 v(xdut.xtimer.qb)={vsup} v(xdut.capa)=0 v(xdut.capb)=0.32
