@@ -28,7 +28,7 @@ RAMP_SIZING_F = 1.47e-12
 RAMP_SPAN_V = 0.85
 RAMP_STEPS = 200
 RAMP_MAX_STEP_S = 1e-9
-# depths under the comparator's balance between which the ramp is read and extrapolated to it
+# depths under the comparator's static trip between which the ramp is read and extrapolated to it
 RAMP_READ_V = (0.15, 0.05)
 # loop delay budget, 2 ns at 4.5 mV/ns and 5 ns at 0.5 mV/ns, linear in 1/slope
 BUDGET_S = 1.625e-9
@@ -170,7 +170,8 @@ def balance(points):
 
 
 def calibration_terms(folder, text):
-    """Trim codes at the calibration point, both capacitors and both comparator thresholds."""
+    """Trim codes at the calibration point, both capacitors, both comparators' static trips and the
+    balance of their first stages."""
     codes, (current, pin, tap, threshold, reference, leakage) = table(folder / "calibration_codes.dat", 6, CODES)
     if [round(code) for code in codes] != list(range(CODES)):
         raise MeasureError("the code sweep did not step 0 to 31")
@@ -182,14 +183,14 @@ def calibration_terms(folder, text):
     ratio = [(i + leak) / (v / CAL_OHMS) for i, leak, v in zip(current, leakage, pin)]
     calibration = Calibration(ratio=ratio, residue=[v / r - 1 for v, r in zip(pin, tap)], leakage=list(leakage),
                               tap=tap[16] / reference[16])
-    thresholds = tuple(balance([(values["balance_low_level"], values[f"balance_{side}_low"]),
-                                (values[f"balance_{side}_level"], values[f"balance_{side}_middle"]),
-                                (values["balance_high_level"], values[f"balance_{side}_high"])]) for side in "ab")
+    balances = tuple(balance([(values["balance_low_level"], values[f"balance_{side}_low"]),
+                              (values[f"balance_{side}_level"], values[f"balance_{side}_middle"]),
+                              (values["balance_high_level"], values[f"balance_{side}_high"])]) for side in "ab")
     reset = (values["c_reset_a"], values["c_reset_b"])
     charging = (values["c_charging_a"], values["c_charging_b"])
     if not all(0 < c < 10e-12 for c in (*reset, *charging)) or not all(r < c for r, c in zip(reset, charging)):
         raise MeasureError(f"capacitances out of their place: reset {reset}, charging {charging}")
-    return calibration, reference[16], threshold[16], reset, charging, thresholds
+    return calibration, reference[16], threshold[16], reset, charging, trips(text), balances
 
 
 def falling_edges(times, values, level):
@@ -210,11 +211,11 @@ def timer_deck():
     return fill("timer.sp", points="".join(points), **common())
 
 
-def ramp_delay(times, ramp, start, end, balance):
-    """Slope of one ramp and its loop delay, from the ramp's crossing of the comparator's balance,
+def ramp_delay(times, ramp, start, end, trip):
+    """Slope of one ramp and its loop delay, from the ramp's crossing of the comparator's static trip,
     extrapolated from RAMP_READ_V under it, to the hand-over at `end`."""
     inside = [(time, value) for time, value in zip(times, ramp) if start <= time <= end]
-    levels = [balance - depth for depth in RAMP_READ_V]
+    levels = [trip - depth for depth in RAMP_READ_V]
     moments = []
     for level in levels:
         found = [edge for edge in rising_edges([time for time, _ in inside], [value for _, value in inside], level)
@@ -226,7 +227,7 @@ def ramp_delay(times, ramp, start, end, balance):
     return slope, end - (moments[1] + RAMP_READ_V[1] / slope)
 
 
-def ramp_delays(path, supply, balances):
+def ramp_delays(path, supply, levels):
     """(slope, delay) of capa's and then capb's first whole ramp, each handed over when its phase falls."""
     times, capa, times_b, capb, times_c, cha, times_d, chb = read_columns(path, 4)
     if not times == times_b == times_c == times_d:
@@ -245,23 +246,26 @@ def ramp_delays(path, supply, balances):
             raise MeasureError(f"{path}: cap{name} was not charged and handed on within the run")
         spans.append((connects[0], hands[0]))
         moments.append(hands[0])
-    return tuple(ramp_delay(times, ramp, start, end, balance)
-                 for ramp, (start, end), balance in zip((capa, capb), spans, balances))
+    return tuple(ramp_delay(times, ramp, start, end, level)
+                 for ramp, (start, end), level in zip((capa, capb), spans, levels))
 
 
 def delay_budget(slope):
     return BUDGET_S + BUDGET_S_V_PER_S / slope
 
 
+def trips(text):
+    """Each comparator's static trip as the deck printed it; a sweep that found none left -1."""
+    values = printed(text, ["trip_a", "trip_b"])
+    found = (values["trip_a"], values["trip_b"])
+    if not all(0 < level < 1 for level in found):
+        raise MeasureError(f"no static trip within 40 mV of vth: {found}")
+    return found
+
+
 def timer_delays(folder, text, supply, count=len(RAMP_MV_PER_NS)):
     """Each comparator's loop delay against its ramp slope."""
-    names = ["balance_low_level", "balance_high_level"]
-    names += [f"balance_{side}_{place}" for side in "ab" for place in ("low", "high", "level", "middle")]
-    values = printed(text, names)
-    balances = [balance([(values["balance_low_level"], values[f"balance_{side}_low"]),
-                         (values[f"balance_{side}_level"], values[f"balance_{side}_middle"]),
-                         (values["balance_high_level"], values[f"balance_{side}_high"])]) for side in "ab"]
-    found = [ramp_delays(folder / f"timer_{index}.dat", supply, balances) for index in range(count)]
+    found = [ramp_delays(folder / f"timer_{index}.dat", supply, trips(text)) for index in range(count)]
     return tuple(Delay(slopes=[pair[side][0] for pair in found], delays=[pair[side][1] for pair in found])
                  for side in range(2))
 
@@ -382,8 +386,10 @@ def logic_time(folder, converter):
 def calibrated_model(folder, supply):
     """The model from the calibration and timer decks, the search run on it, and the ranges measured
     at the code it picked. Returns (converter, steps, err, capacitor currents of each range at its films, vth)."""
-    calibration, vref, vth, reset, charging, thresholds = calibration_terms(
+    calibration, vref, vth, reset, charging, thresholds, balances = calibration_terms(
         folder, run_deck(folder, "calibration", fill("calibration.sp", **common())))
+    for side, level in zip("ab", balances):
+        print(f"balance_{side}_offset_mv = {(level - vth) * 1e3:.3f}")
     before = cpu_seconds()
     delays = timer_delays(folder, run_deck(folder, "timer", timer_deck()), supply)
     print(f"timer_cpu_s = {cpu_seconds() - before:.1f}")

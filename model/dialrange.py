@@ -67,8 +67,8 @@ class Timer:
 
     reset is each capacitor's own C, the part that its reset empties every period. charging
     adds the steering node, whose charge is handed on from one capacitor to the next, so it
-    sets the ramp slope but not the charge of a period. threshold is each comparator's balance,
-    and delay each comparator's loop delay, from the ramp's crossing of the balance to the
+    sets the ramp slope but not the charge of a period. threshold is each comparator's static
+    trip, and delay each comparator's loop delay, from the ramp's crossing of that trip to the
     hand-over, against its ramp slope.
 
     Through the loop delay the current still charges the capacitor and the steering node

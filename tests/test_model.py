@@ -288,8 +288,8 @@ def test_ramp_delay_runs_from_the_balance_crossing_to_the_hand_over(tmp_path):
     assert (delay_a, delay_b) == pytest.approx((2.5e-9, 1.5e-9), abs=0.02e-9)
 
 
-def test_ramp_delay_counts_from_each_comparators_own_balance(tmp_path):
-    # a balance 9 mV under 0.5 V at 4.5 mV/ns starts the delay 2 ns earlier
+def test_ramp_delay_counts_from_each_comparators_own_trip(tmp_path):
+    # a trip 9 mV under 0.5 V at 4.5 mV/ns starts the delay 2 ns earlier
     path = tmp_path / "timer_0.dat"
     write_ramps(path, first_ramps(1.5e-9, 1.5e-9))
     (_, delay_a), (_, delay_b) = bench.ramp_delays(path, 1.8, (0.491, 0.5))
@@ -340,10 +340,18 @@ def test_delays_within_twice_their_budget_pass():
                         Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9])))
 
 
-def test_timer_delays_without_the_balance_fail(tmp_path):
+@pytest.mark.parametrize("text", ["trip_a = 0.5\n", "trip_a = 0.5\ntrip_b = -1\n", "trip_a = 0.5\ntrip_b = 0.5x\n"])
+def test_timer_delays_without_both_trips_fail(tmp_path, text):
     write_ramps(tmp_path / "timer_0.dat", first_ramps(1.5e-9, 1.5e-9))
     with pytest.raises(MeasureError):
-        bench.timer_delays(tmp_path, "balance_low_level = 0.46\n", 1.8, count=1)
+        bench.timer_delays(tmp_path, text, 1.8, count=1)
+
+
+def test_timer_delays_from_the_printed_trips(tmp_path):
+    write_ramps(tmp_path / "timer_0.dat", first_ramps(1.5e-9, 2.5e-9))
+    table_a, table_b = bench.timer_delays(tmp_path, "trip_b = 0.5\ntrip_a = 0.491\n", 1.8, count=1)
+    assert table_a.delays[0] == pytest.approx(3.5e-9, abs=0.02e-9)
+    assert table_b.delays[0] == pytest.approx(2.5e-9, abs=0.02e-9)
 
 
 def test_trim_points_of_an_ideal_part_lie_on_its_line():

@@ -19,41 +19,49 @@ icharge vdd xdut.xmirror.steer dc 0
 * Steps of at most 1 ns and trtol 1, because coarser steps let the trapezoidal rule pass over the
 * comparator's snap.
 option klu noopiter trtol=1
-save v(xdut.capa) v(xdut.capb) v(xdut.cha) v(xdut.chb) v(xdut.vth) v(xdut.xtimer.xa) v(xdut.xtimer.xra) v(xdut.xtimer.xb) v(xdut.xtimer.xrb)
+save v(vdd) v(xdut.vth) v(xdut.xtimer.q) v(xdut.xtimer.qb) v(xdut.capa) v(xdut.capb) v(xdut.cha) v(xdut.chb)
 alter vlog dc = 20
 
-* first-stage balance of both comparators, bracketed as in the calibration deck
+* static trip of both comparators, with the holders of q and qb open
 * The delay is taken from the ramp's crossing of this level, so that it holds no static offset.
+* The other capacitor is held high, so the latch follows the swept comparator without hysteresis.
+* The gain of the first stage is only about one, so mismatch in the chain moves the trip by
+* as much as the first stage's own offset. A coarse sweep finds the trip and a fine one reads it.
 op
+let value = v(vdd) / 2
+set middle = $&value
+alter rq = 1e15
+alter rqb = 1e15
 let value = v(xdut.vth)
 set threshold = $&value
-let balance_low_level = $threshold - 40m
-print balance_low_level
-alter vcapa dc = $&balance_low_level
-alter vcapb dc = $&balance_low_level
-op
-let balance_a_low = v(xdut.xtimer.xa) - v(xdut.xtimer.xra)
-let balance_b_low = v(xdut.xtimer.xb) - v(xdut.xtimer.xrb)
-print balance_a_low balance_b_low
-set low_a = $&balance_a_low
-set low_b = $&balance_b_low
-let balance_high_level = $threshold + 40m
-print balance_high_level
-alter vcapa dc = $&balance_high_level
-alter vcapb dc = $&balance_high_level
-op
-let balance_a_high = v(xdut.xtimer.xa) - v(xdut.xtimer.xra)
-let balance_b_high = v(xdut.xtimer.xb) - v(xdut.xtimer.xrb)
-print balance_a_high balance_b_high
-let balance_a_level = $threshold - 40m + 80m * $low_a / ($low_a - balance_a_high)
-let balance_b_level = $threshold - 40m + 80m * $low_b / ($low_b - balance_b_high)
-print balance_a_level balance_b_level
-alter vcapa dc = $&balance_a_level
-alter vcapb dc = $&balance_b_level
-op
-let balance_a_middle = v(xdut.xtimer.xa) - v(xdut.xtimer.xra)
-let balance_b_middle = v(xdut.xtimer.xb) - v(xdut.xtimer.xrb)
-print balance_a_middle balance_b_middle
+alter vcapb dc = 0.7
+let low = $threshold - 40m
+let high = $threshold + 40m
+dc vcapa $&low $&high 2m
+let trip = -1
+meas dc trip when v(xdut.xtimer.q)=$middle fall=1
+set coarse = $&trip
+let low = $coarse - 2m
+let high = $coarse + 2m
+dc vcapa $&low $&high 0.1m
+let trip = -1
+meas dc trip when v(xdut.xtimer.q)=$middle fall=1
+let trip_a = trip
+print trip_a
+alter vcapa dc = 0.7
+let low = $threshold - 40m
+let high = $threshold + 40m
+dc vcapb $&low $&high 2m
+let trip = -1
+meas dc trip when v(xdut.xtimer.qb)=$middle fall=1
+set coarse = $&trip
+let low = $coarse - 2m
+let high = $coarse + 2m
+dc vcapb $&low $&high 0.1m
+let trip = -1
+meas dc trip when v(xdut.xtimer.qb)=$middle fall=1
+let trip_b = trip
+print trip_b
 destroy all
 
 * ramps, with the holders open
