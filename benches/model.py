@@ -13,8 +13,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 from measure import CAL_HZ, MeasureError, error_pct, reachable_codes, read_columns, rising_edges  # noqa: E402
-from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range, Timer, least,  # noqa: E402
-                       period_jitter_s, resolution_pct)
+from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
+                       Timer, least, period_jitter_s, resolution_pct)
 from trim import BAND_ENDS, POINTS, TEST_OHMS  # noqa: E402
 
 DECKS = HERE / "model"
@@ -206,8 +206,9 @@ def timer_deck():
     for index, slope in enumerate(RAMP_MV_PER_NS):
         rate = slope * 1e6
         ramp = (RAMP_SPAN_V / 2) / rate
-        points.append(TIMER_POINT.format(label=slope, current=rate * RAMP_SIZING_F, step=min(ramp / RAMP_STEPS, RAMP_MAX_STEP_S),
-                                         stop=1.25 * RAMP_SPAN_V / rate + 20e-9, index=index))
+        points.append(TIMER_POINT.format(label=slope, current=rate * RAMP_SIZING_F, index=index,
+                                         step=min(ramp / RAMP_STEPS, RAMP_MAX_STEP_S),
+                                         stop=1.25 * RAMP_SPAN_V / rate + 20e-9))
     return fill("timer.sp", points="".join(points), **common())
 
 
@@ -265,18 +266,17 @@ def trips(text):
 
 def timer_delays(folder, text, supply, count=len(RAMP_MV_PER_NS)):
     """Each comparator's loop delay against its ramp slope."""
-    found = [ramp_delays(folder / f"timer_{index}.dat", supply, trips(text)) for index in range(count)]
+    levels = trips(text)
+    found = [ramp_delays(folder / f"timer_{index}.dat", supply, levels) for index in range(count)]
     return tuple(Delay(slopes=[pair[side][0] for pair in found], delays=[pair[side][1] for pair in found])
                  for side in range(2))
 
 
-def check_budget(delays):
-    """A loop delay that is negative or over twice its budget fails the bench."""
-    bad = [f"cap{side} {delay * 1e9:.3f} ns at {slope / 1e6:.3f} mV/ns"
-           for side, table in zip("ab", delays) for slope, delay in zip(table.slopes, table.delays)
-           if not 0 <= delay <= 2 * delay_budget(slope)]
-    if bad:
-        raise MeasureError(f"loop delay negative or over twice its budget: {', '.join(bad)}")
+def over_budget(delays):
+    """Loop delays that are negative or over twice their budget, each of which fails the bench."""
+    return [f"loop delay of cap{side} {delay * 1e9:.3f} ns at {slope / 1e6:.3f} mV/ns, against twice the budget "
+            f"{2 * delay_budget(slope) * 1e9:.3f} ns" for side, table in zip("ab", delays)
+            for slope, delay in zip(table.slopes, table.delays) if not 0 <= delay <= 2 * delay_budget(slope)]
 
 
 def print_delays(delays):
@@ -394,7 +394,6 @@ def calibrated_model(folder, supply):
     delays = timer_delays(folder, run_deck(folder, "timer", timer_deck()), supply)
     print(f"timer_cpu_s = {cpu_seconds() - before:.1f}")
     print_delays(delays)
-    check_budget(delays)
     timer = Timer(reset=reset, charging=charging, threshold=thresholds, delay=delays)
     converter = Converter(vref=vref, timer=timer, calibration=calibration)
     code, steps, err = converter.search()
@@ -444,6 +443,8 @@ def main():
 
     converter, steps, err, currents, vth = calibrated_model(folder, float(os.environ["SIGNOFF_VDD"]))
     code, timer = converter.code, converter.timer
+    # the figures are still printed, so that a delay over budget shows what it does to them
+    figures.failed += over_budget(timer.delay)
     print_terms(converter, vth)
     for trial, ticks in steps:
         print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")

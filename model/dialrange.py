@@ -123,7 +123,8 @@ class Calibration:
 
 
 class Converter:
-    """f = k_r V_r / (2 R C V_th) / (1 + 2 f t_d C / C_charging), each term from the block decks of one corner and sample.
+    """f = k_r V_r / (2 R C V_th) / (1 + 2 f t_d C / C_charging), each term from the block decks of one
+    corner and sample.
 
     The ranges are measured at one code, and other codes scale every mirror ratio by the
     ratio that range 2 shows at the calibration point, as the trim does by sizing the diode.

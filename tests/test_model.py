@@ -331,13 +331,14 @@ def test_budget_is_2_ns_at_4p5_and_5_ns_at_0p5_mv_per_ns():
 @pytest.mark.parametrize("delays", [[1e-9, -0.01e-9], [-0.01e-9, 1e-9], [1e-9, 4.1e-9], [4.1e-9, 1e-9]])
 def test_delay_negative_or_over_twice_its_budget_fails(delays):
     tables = (Delay(slopes=[4.5e6], delays=[delays[0]]), Delay(slopes=[4.5e6], delays=[delays[1]]))
-    with pytest.raises(MeasureError):
-        bench.check_budget(tables)
+    found = bench.over_budget(tables)
+    assert len(found) == 1
+    assert ("capa" in found[0]) == (delays[0] != 1e-9)
 
 
 def test_delays_within_twice_their_budget_pass():
-    bench.check_budget((Delay(slopes=[4.5e6, 0.5e6], delays=[0.0, 9.9e-9]),
-                        Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9])))
+    assert bench.over_budget((Delay(slopes=[4.5e6, 0.5e6], delays=[0.0, 9.9e-9]),
+                              Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9]))) == []
 
 
 @pytest.mark.parametrize("text", ["trip_a = 0.5\n", "trip_a = 0.5\ntrip_b = -1\n", "trip_a = 0.5\ntrip_b = 0.5x\n"])

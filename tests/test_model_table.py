@@ -47,7 +47,8 @@ def test_logs_of_different_corners_fail(tmp_path):
         model_table.table(*write_logs(tmp_path, trim_corner="ss_cold"))
 
 
-@pytest.mark.parametrize("extra", ["lin_err_pct_r0_lo = 0.1x\n", "lin_err_pct_r0_lo = nan\n", "lin_err_pct_r0_lo = 0.3\n"])
+@pytest.mark.parametrize("extra", ["lin_err_pct_r0_lo = 0.1x\n", "lin_err_pct_r0_lo = nan\n",
+                                   "lin_err_pct_r0_lo = 0.3\n"])
 def test_garbled_or_repeated_value_fails(tmp_path, extra):
     with pytest.raises(model_table.TableError):
         model_table.table(*write_logs(tmp_path, extra=extra))
