@@ -55,9 +55,9 @@ def main():
     print(f"error_signed_pct = {worst(errors):.3f}")
     print(f"error_pct = {abs(worst(errors)):.3f}")
     print(f"agree_cpu_s = {bench.cpu_seconds():.1f}")
-    late = bench.over_budget(converter.timer.delay)
-    if late:
-        sys.exit("agree: " + "; ".join(late))
+    wrong = bench.negative(converter.timer.delay)
+    if wrong:
+        sys.exit("agree: " + "; ".join(wrong))
 
 
 if __name__ == "__main__":

@@ -272,11 +272,22 @@ def timer_delays(folder, text, supply, count=len(RAMP_MV_PER_NS)):
                  for side in range(2))
 
 
-def over_budget(delays):
-    """Loop delays that are negative or over twice their budget, each of which fails the bench."""
-    return [f"loop delay of cap{side} {delay * 1e9:.3f} ns at {slope / 1e6:.3f} mV/ns, against twice the budget "
-            f"{2 * delay_budget(slope) * 1e9:.3f} ns" for side, table in zip("ab", delays)
-            for slope, delay in zip(table.slopes, table.delays) if not 0 <= delay <= 2 * delay_budget(slope)]
+def negative(delays):
+    """Loop delays below zero, each of which fails the bench.
+
+    A comparator cannot hand over before its ramp reaches its static trip, so a negative delay
+    means that the delay holds an error of some other term.
+    """
+    return [f"loop delay of cap{side} {delay * 1e9:.3f} ns at {slope / 1e6:.3f} mV/ns is negative"
+            for side, table in zip("ab", delays) for slope, delay in zip(table.slopes, table.delays) if delay < 0]
+
+
+def budget_ratio(delays):
+    """The largest loop delay of either comparator as a multiple of its budget at its slope."""
+    ratios = [delay / delay_budget(slope) for table in delays for slope, delay in zip(table.slopes, table.delays)]
+    if not ratios:
+        raise MeasureError("no loop delay was measured")
+    return max(ratios)
 
 
 def print_delays(delays):
@@ -443,8 +454,10 @@ def main():
 
     converter, steps, err, currents, vth = calibrated_model(folder, float(os.environ["SIGNOFF_VDD"]))
     code, timer = converter.code, converter.timer
-    # the figures are still printed, so that a delay over budget shows what it does to them
-    figures.failed += over_budget(timer.delay)
+    # The bench fails on a negative delay after printing its figures. A delay over its budget is the
+    # comparator's own miss and is judged as a figure, which the model carries as measured.
+    figures.failed += negative(timer.delay)
+    figures.put("delay_budget_ratio", lambda: budget_ratio(timer.delay), 3)
     print_terms(converter, vth)
     for trial, ticks in steps:
         print(f"step code {trial}: {'timeout' if ticks is None else ticks} ticks")

@@ -328,17 +328,31 @@ def test_budget_is_2_ns_at_4p5_and_5_ns_at_0p5_mv_per_ns():
     assert bench.delay_budget(0.5e6) == pytest.approx(5e-9, rel=1e-12)
 
 
-@pytest.mark.parametrize("delays", [[1e-9, -0.01e-9], [-0.01e-9, 1e-9], [1e-9, 4.1e-9], [4.1e-9, 1e-9]])
-def test_delay_negative_or_over_twice_its_budget_fails(delays):
+@pytest.mark.parametrize("delays", [[1e-9, -0.01e-9], [-0.01e-9, 1e-9]])
+def test_negative_delay_fails(delays):
     tables = (Delay(slopes=[4.5e6], delays=[delays[0]]), Delay(slopes=[4.5e6], delays=[delays[1]]))
-    found = bench.over_budget(tables)
+    found = bench.negative(tables)
     assert len(found) == 1
-    assert ("capa" in found[0]) == (delays[0] != 1e-9)
+    assert ("capa" in found[0]) == (delays[0] < 0)
 
 
-def test_delays_within_twice_their_budget_pass():
-    assert bench.over_budget((Delay(slopes=[4.5e6, 0.5e6], delays=[0.0, 9.9e-9]),
-                              Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9]))) == []
+def test_delays_at_zero_and_over_budget_are_not_negative():
+    assert bench.negative((Delay(slopes=[4.5e6, 0.5e6], delays=[0.0, 20e-9]),
+                           Delay(slopes=[4.5e6, 0.5e6], delays=[3.9e-9, 0.1e-9]))) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_budget_ratio_is_the_worst_of_both_comparators(order):
+    # 4 ns at 4.5 mV/ns is twice its budget, 2.5 ns at 0.5 mV/ns half of it
+    tables = [Delay(slopes=[4.5e6, 0.5e6], delays=[1e-9, 2.5e-9]), Delay(slopes=[4.5e6, 0.5e6], delays=[4e-9, 1e-9])]
+    if order:
+        tables.reverse()
+    assert bench.budget_ratio(tables) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_budget_ratio_without_delays_fails():
+    with pytest.raises(MeasureError):
+        bench.budget_ratio((Delay(slopes=[], delays=[]), Delay(slopes=[], delays=[])))
 
 
 @pytest.mark.parametrize("text", ["trip_a = 0.5\n", "trip_a = 0.5\ntrip_b = -1\n", "trip_a = 0.5\ntrip_b = 0.5x\n"])
