@@ -9,6 +9,9 @@ whole circuit supply current with 1 kOhm on range 0 after calibration
 .control
 save v(osc) v(vdd) i(vdd)
 tran 0.3n 2u
+let steps_current = length(time)
+echo "steps_current = $&steps_current"
+rusage tranpoints trantime
 let half = v(vdd)[0]/2
 meas tran first_edge when v(osc)=$&half rise=3
 meas tran last_edge when v(osc)=$&half rise=8

@@ -10,5 +10,8 @@ whole circuit at tt with 316 kOhm on range 2
 save v(osc)
 tran 1n 4u
 wrdata demo.dat v(osc)
+let steps_demo = length(time)
+echo "steps_demo = $&steps_demo"
+rusage tranpoints trantime
 .endc
 .end

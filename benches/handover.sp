@@ -11,5 +11,8 @@ save v(osc) v(sensor)
 tran 3n 150u
 wrdata handover.dat v(osc)
 wrdata handover_pin.dat v(sensor)
+let steps_handover = length(time)
+echo "steps_handover = $&steps_handover"
+rusage tranpoints trantime
 .endc
 .end

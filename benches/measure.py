@@ -1,6 +1,7 @@
 """Waveform measurements for the converter's benches."""
 import itertools
 import math
+import re
 from pathlib import Path
 
 CLOCK_HZ = 50e6
@@ -79,6 +80,22 @@ def settled_period(edges, skip=1, least=3, tolerance=None, last=None):
             raise MeasureError(f"the period drifts by {100 * drift:.3f}% between the halves of the reading, "
                                f"more than {100 * tolerance:.3f}%")
     return mean
+
+
+def transient_cost(text):
+    """(time steps, CPU seconds) summed over the transients of an ngspice log, from the lines that
+    `rusage tranpoints trantime` prints after each of them."""
+    steps = re.findall(r"(?m)^Transient timepoints = (.*)$", text)
+    seconds = re.findall(r"(?m)^Transient analysis time = (.*)$", text)
+    if not steps or len(steps) != len(seconds):
+        raise MeasureError(f"{len(steps)} step counts and {len(seconds)} CPU times in the log")
+    try:
+        steps, seconds = [int(value) for value in steps], [float(value) for value in seconds]
+    except ValueError:
+        raise MeasureError("a step count or CPU time in the log is not a number") from None
+    if not all(math.isfinite(value) and value >= 0 for value in seconds) or min(steps) < 1:
+        raise MeasureError("a step count or CPU time in the log is out of range")
+    return sum(steps), sum(seconds)
 
 
 def error_pct(measured, target):

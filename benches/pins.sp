@@ -14,6 +14,9 @@ foreach short_range 0 3
   alterparam range = $short_range
   reset
   tran 0.05n 1u
+  let steps = length(time)
+  echo "steps_short_r$short_range = $&steps"
+  rusage tranpoints trantime
   let half = v(vdd)[0]/2
   let first_edge = -1
   let last_edge = -1
@@ -35,6 +38,9 @@ alterparam range = 3
 alterparam rsensor = 1e12
 reset
 tran 2n 4u
+let steps_open = length(time)
+echo "steps_open = $&steps_open"
+rusage tranpoints trantime
 let half = v(vdd)[0]/2
 let crossings = 0
 let level = v(osc)

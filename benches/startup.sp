@@ -18,6 +18,9 @@ save v(osc) v(xdut.xbias.vr)
 tran 0.4n 16.5u uic
 wrdata startup_zero.dat v(osc)
 wrdata startup_bias.dat v(xdut.xbias.vr)
+let steps_zero = length(time)
+echo "steps_zero = $&steps_zero"
+rusage tranpoints trantime
 
 * supply up and both capacitors above the threshold, latch unset
 * both comparators then assert at once as soon as the bias runs
@@ -27,6 +30,9 @@ reset
 save v(osc)
 tran 0.4n 16.5u uic
 wrdata startup_high.dat v(osc)
+let steps_high = length(time)
+echo "steps_high = $&steps_high"
+rusage tranpoints trantime
 
 * final period from the operating point at full supply, phase held
 alterparam capstart=0
@@ -34,5 +40,8 @@ alterparam preset=1
 reset
 tran 0.4n 3u
 wrdata startup_final.dat v(osc)
+let steps_final = length(time)
+echo "steps_final = $&steps_final"
+rusage tranpoints trantime
 .endc
 .end

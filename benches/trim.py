@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic import compile_design  # noqa: E402
 from measure import (CAL_HZ, MeasureError, error_pct, read_columns, rising_edges,  # noqa: E402
-                     search_record, settled_period, worst)
+                     search_record, settled_period, transient_cost, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,6 +36,8 @@ SLOW_STEP_S = 1e-9
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
+# time steps and CPU seconds of every run so far, by run name
+COSTS = {}
 
 DECK = """trim bench run {name}
 .include {header}
@@ -50,6 +52,7 @@ DECK = """trim bench run {name}
 .control
 save v(osc)
 tran {step} {stop}
+rusage tranpoints trantime
 wrdata {name}.dat v(osc)
 .endc
 .end
@@ -78,6 +81,7 @@ clate done_late 0 1p
 save v(done_late) v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
 stop when v(done_late) > {nearly}
 tran {step} {stop}
+rusage tranpoints trantime
 wrdata search.dat v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
 .endc
 .end
@@ -102,6 +106,7 @@ def logic_search(folder):
     # ngspice exits non-zero, so that exit passes only where the stop condition was met.
     if done.returncode != 0 and "condition met: stop" not in log.read_text(errors="replace"):
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    COSTS["search"] = transient_cost(log.read_text(errors="replace"))
     columns = read_columns(folder / "search.dat", 7)
     return search_record(columns[0], columns[1], columns[3], columns[5::2], vdd)
 
@@ -120,6 +125,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    COSTS[name] = transient_cost(log.read_text(errors="replace"))
     times, values = read_columns(folder / f"{name}.dat", 1)
     edges = rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
     if len(edges) < 2:
@@ -219,7 +225,17 @@ def readings(folder, code, calibrated, sets):
             errors.append(error_pct(1 / period, line))
             print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
         found[prefix] = (errors, misses) if keep_going else errors
+    print_costs(COSTS)
     return found
+
+
+def print_costs(costs):
+    for name, (steps, seconds) in costs.items():
+        print(f"steps_{name} = {steps}")
+        print(f"cpu_s_{name} = {seconds:.2f}")
+    print(f"runs = {len(costs)}")
+    print(f"steps = {sum(steps for steps, _ in costs.values())}")
+    print(f"cpu_s = {sum(seconds for _, seconds in costs.values()):.2f}")
 
 
 if __name__ == "__main__":

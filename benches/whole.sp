@@ -10,18 +10,27 @@ whole circuit at trim code 16 on every range at its mid-decade resistor
 save v(osc)
 tran 0.5n 6u
 wrdata whole_range0.dat v(osc)
+let steps_r0 = length(time)
+echo "steps_r0 = $&steps_r0"
+rusage tranpoints trantime
 
 alterparam range=1
 alterparam rsensor=31623
 reset
 tran 0.5n 6u
 wrdata whole_range1.dat v(osc)
+let steps_r1 = length(time)
+echo "steps_r1 = $&steps_r1"
+rusage tranpoints trantime
 
 alterparam range=2
 alterparam rsensor=316230
 reset
 tran 0.5n 6u
 wrdata whole_range2.dat v(osc)
+let steps_r2 = length(time)
+echo "steps_r2 = $&steps_r2"
+rusage tranpoints trantime
 
 * range 3 runs longer, because its mirror gate line settles over several periods
 * a half-nanosecond step keeps the step noise of a period under the 0.1% drift test
@@ -30,5 +39,8 @@ alterparam rsensor=3162300
 reset
 tran 0.5n 16u
 wrdata whole_range3.dat v(osc)
+let steps_r3 = length(time)
+echo "steps_r3 = $&steps_r3"
+rusage tranpoints trantime
 .endc
 .end
