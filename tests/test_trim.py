@@ -74,3 +74,10 @@ def test_points_below_2_mhz_step_at_1_ns_with_a_tight_trtol(monkeypatch, tmp_pat
 def test_the_bench_run_as_a_command_fails_without_its_environment():
     done = subprocess.run([sys.executable, str(Path(trim.__file__))], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr
+
+
+def test_the_cost_lines_give_each_run_and_the_totals(capsys):
+    trim.print_costs({"search": (80000, 300.0), "cal_19": (5417, 12.5), "lin_r0_lo": (3000, 7.25)})
+    printed = capsys.readouterr().out
+    assert "steps_cal_19 = 5417\n" in printed and "cpu_s_lin_r0_lo = 7.25\n" in printed
+    assert "runs = 3\nsteps = 88417\ncpu_s = 319.75\n" in printed
