@@ -6,9 +6,11 @@ whole circuit supply current with 1 kOhm on range 0 after calibration
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.option reltol=1e-4
+
 .control
 save v(osc) v(vdd) i(vdd)
-tran 0.3n 2u
+tran 1n 2u
 let steps_current = length(time)
 echo "steps_current = $&steps_current"
 rusage tranpoints trantime

@@ -5,6 +5,8 @@ whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
 .include board.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+.option reltol=1e-4
+
 vdd vdd 0 pwl(0 {held*vsup} 10u {vsup})
 vdig vdig 0 pwl(0 {held*vsup} 10u {vsup})
 vreference vreference 0 pwl(0 {held*vref} 10u {vref})
@@ -15,7 +17,7 @@ rreference vreference vref 1k
 .control
 * core current as the drop on the beta multiplier resistor
 save v(osc) v(xdut.xbias.vr)
-tran 0.4n 16.5u uic
+tran 1n 16.5u uic
 wrdata startup_zero.dat v(osc)
 wrdata startup_bias.dat v(xdut.xbias.vr)
 let steps_zero = length(time)
@@ -28,7 +30,7 @@ alterparam capstart=0.7
 alterparam held=1
 reset
 save v(osc)
-tran 0.4n 16.5u uic
+tran 1n 16.5u uic
 wrdata startup_high.dat v(osc)
 let steps_high = length(time)
 echo "steps_high = $&steps_high"
@@ -38,7 +40,7 @@ rusage tranpoints trantime
 alterparam capstart=0
 alterparam preset=1
 reset
-tran 0.4n 3u
+tran 1n 3u
 wrdata startup_final.dat v(osc)
 let steps_final = length(time)
 echo "steps_final = $&steps_final"

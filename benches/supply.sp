@@ -6,10 +6,13 @@ whole circuit at 3 MOhm on range 3 at the corner's supply and at both ends of th
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* reltol 1e-4 and trtol 1 hold the step short at the comparator's edge, so on the ramps it can
+* grow to a 200th of the period; at the default trtol a 3 ns step scattered the periods by 0.3%
+.option reltol=1e-4 trtol=1
+
 .control
 save v(osc)
-* a half-nanosecond step, because at 1 ns the trapezoidal rule gave one short period at 1.98 V and ff_hot
-tran 0.5n 10u
+tran 3n 10u
 wrdata supply_corner.dat v(osc)
 let steps_corner = length(time)
 echo "steps_corner = $&steps_corner"
@@ -17,7 +20,7 @@ rusage tranpoints trantime
 
 alterparam vsup=1.62
 reset
-tran 0.5n 10u
+tran 3n 10u
 wrdata supply_1.62.dat v(osc)
 let steps_1v62 = length(time)
 echo "steps_1v62 = $&steps_1v62"
@@ -25,7 +28,7 @@ rusage tranpoints trantime
 
 alterparam vsup=1.98
 reset
-tran 0.5n 10u
+tran 3n 10u
 wrdata supply_1.98.dat v(osc)
 let steps_1v98 = length(time)
 echo "steps_1v98 = $&steps_1v98"

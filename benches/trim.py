@@ -24,15 +24,13 @@ WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 # the mismatch record takes the calibration and the linearity points only
 BAND = os.environ.get("TRIM_BAND_ENDS", "1") != "0"
 SETTLED = 1e-3
-# largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
-# and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
-STEP_PERIODS = 1 / 600
-FAST_STEP_PERIODS = 1 / 1500
-# Below 2 MHz a 600th of the period exceeds 0.8 ns, where the trapezoidal rule passed over the
-# comparator's snap and let a swap come early or late, and gear held the latch half set.
-# Those points step at 1 ns at most with trtol 1.
+# Every point runs at reltol 1e-4, which holds the step short at the comparator's edge, so on the
+# ramps the step can grow to a 200th of the period. Below 2 MHz that step exceeds 2.5 ns, where
+# the default trtol scattered the periods and the trapezoidal rule once let a swap come early or
+# late, so those points also run at trtol 1.
+STEP_PERIODS = 1 / 200
+RELTOL = 1e-4
 SLOW_HZ = 2e6
-SLOW_STEP_S = 1e-9
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
@@ -117,7 +115,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
     step, stop = step_of(hertz), stop_time(range_, ohms, hertz)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, cells=STANDARD_CELLS, options=".option trtol=1" if slow else "", range=range_, code=code,
+                                root=ROOT, cells=STANDARD_CELLS, options=f".option reltol={RELTOL:g}" + (" trtol=1" if slow else ""), range=range_, code=code,
                                 calon=calon, ohms=ohms,
                                 step=f"{step:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
@@ -171,7 +169,7 @@ def band_ends(errors, misses):
 
 def step_of(hertz):
     """Largest timestep of a point's transient."""
-    return min(STEP_PERIODS / hertz, SLOW_STEP_S) if hertz <= SLOW_HZ else FAST_STEP_PERIODS / hertz
+    return STEP_PERIODS / hertz
 
 
 def stop_time(range_, ohms, hertz):
