@@ -37,10 +37,11 @@ echo "steps_r2 = $&steps_r2"
 rusage tranpoints trantime
 
 * range 3 runs longer, because its mirror gate line settles over several periods
+* (1.6 us a MOhm on the drawn mirror, as in the trim bench's readings)
 alterparam range=3
 alterparam rsensor=3162300
 reset
-tran 3n 16u
+tran 3n 12u
 wrdata whole_range3.dat v(osc)
 let steps_r3 = length(time)
 echo "steps_r3 = $&steps_r3"
