@@ -5,7 +5,7 @@ whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
 .include board.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.option reltol=1e-4
+.option reltol=1e-4 trtol=1
 
 vdd vdd 0 pwl(0 {held*vsup} 10u {vsup})
 vdig vdig 0 pwl(0 {held*vsup} 10u {vsup})

@@ -24,13 +24,15 @@ WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 # the mismatch record takes the calibration and the linearity points only
 BAND = os.environ.get("TRIM_BAND_ENDS", "1") != "0"
 SETTLED = 1e-3
-# Every point runs at reltol 1e-4, which holds the step short at the comparator's edge, so on the
-# ramps the step can grow to a 200th of the period. Below 2 MHz that step exceeds 2.5 ns, where
-# the default trtol scattered the periods and the trapezoidal rule once let a swap come early or
-# late, so those points also run at trtol 1.
+# Every point runs at reltol 1e-4 and trtol 1, which hold the step short at the comparator's edge,
+# so on the ramps the step can grow to a 200th of the period, but never past 3 ns. At trtol 7 the
+# periods scattered by up to 0.14% at ff_hot, and at 0.4 MHz a step of 12 ns let a swap come early
+# or late at ss_cold and ff_hot, and one of 6 ns still did at ff_hot.
 STEP_PERIODS = 1 / 200
+MAX_STEP_S = 3e-9
 RELTOL = 1e-4
-SLOW_HZ = 2e6
+# steps through the comparator and latch edges of one period at that tolerance
+EDGE_STEPS = 500
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
@@ -111,11 +113,10 @@ def logic_search(folder):
 
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
-    slow = hertz <= SLOW_HZ
     step, stop = step_of(hertz), stop_time(range_, ohms, hertz)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, cells=STANDARD_CELLS, options=f".option reltol={RELTOL:g}" + (" trtol=1" if slow else ""), range=range_, code=code,
+                                root=ROOT, cells=STANDARD_CELLS, options=f".option reltol={RELTOL:g} trtol=1", range=range_, code=code,
                                 calon=calon, ohms=ohms,
                                 step=f"{step:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
@@ -169,7 +170,7 @@ def band_ends(errors, misses):
 
 def step_of(hertz):
     """Largest timestep of a point's transient."""
-    return STEP_PERIODS / hertz
+    return min(STEP_PERIODS / hertz, MAX_STEP_S)
 
 
 def stop_time(range_, ohms, hertz):
@@ -177,8 +178,9 @@ def stop_time(range_, ohms, hertz):
 
 
 def run_cost(range_, ohms, hertz):
-    """Time steps of a point's transient."""
-    return stop_time(range_, ohms, hertz) / step_of(hertz)
+    """Time steps of a point's transient: the ramps at the step cap, and the edges of each period."""
+    stop = stop_time(range_, ohms, hertz)
+    return stop / step_of(hertz) + EDGE_STEPS * stop * hertz
 
 
 def readings(folder, code, calibrated, sets):

@@ -50,16 +50,16 @@ def test_one_pool_starts_the_costliest_point_and_keeps_the_sets_apart(monkeypatc
     monkeypatch.setattr(trim, "simulate", simulate)
     monkeypatch.setattr(trim, "WORKERS", 1)
     found = trim.readings(Path("."), 26, 4.5e6, [("lin", trim.POINTS, False), ("band", trim.BAND_ENDS, True)])
-    # the range 3 points, with their settling time, are the longest runs, a 0.4 MHz point the shortest
-    assert {name.split("_", 1)[1] for name in started[:5]} == {"r3_lo", "r3_mid", "r3_hi", "r3_top", "r3_bottom"}
-    assert started[-1] in ("band_r0_bottom", "band_r1_bottom", "band_r2_bottom")
+    # range 3 at 12.5 and 10 R0 (0.4 and 0.5 MHz with the longest settling) are the longest runs,
+    # a mid-decade point the shortest
+    assert started[:2] == ["band_r3_bottom", "lin_r3_hi"] and started[-1] in ("lin_r0_mid", "lin_r1_mid", "lin_r2_mid")
     assert len(found["lin"]) == 12 and found["band"][1] == [] and len(found["band"][0]) == 8
     assert all(abs(value - 1.0) < 1e-9 for value in found["lin"])
     assert all(abs(value - 2.0) < 1e-9 for value in found["band"][0])
     assert "lin_err_pct_r0_lo = 1.000" in capsys.readouterr().out
 
 
-def test_points_step_at_a_200th_of_the_period_and_keep_trtol_1_below_2_mhz(monkeypatch, tmp_path):
+def test_points_step_at_a_200th_of_the_period_up_to_3_ns_with_a_tight_trtol(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
@@ -68,8 +68,8 @@ def test_points_step_at_a_200th_of_the_period_and_keep_trtol_1_below_2_mhz(monke
         with pytest.raises(MeasureError):
             trim.simulate(tmp_path, name, 2, 16, 0, 1e6, hertz)
         decks[name] = (tmp_path / f"{name}.sp").read_text()
-    assert ".option reltol=0.0001 trtol=1\n" in decks["slow"] and "\ntran 1.000e-08 " in decks["slow"]
-    assert ".option reltol=0.0001\n" in decks["fast"] and "\ntran 1.111e-09 " in decks["fast"]
+    assert ".option reltol=0.0001 trtol=1\n" in decks["slow"] and "\ntran 3.000e-09 " in decks["slow"]
+    assert ".option reltol=0.0001 trtol=1\n" in decks["fast"] and "\ntran 1.111e-09 " in decks["fast"]
 
 
 def test_the_bench_run_as_a_command_fails_without_its_environment():
