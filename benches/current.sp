@@ -6,7 +6,9 @@ whole circuit supply current with 1 kOhm on range 0 after calibration
 .include held.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.option reltol=1e-4 trtol=1
+* the supply current is averaged over five periods, which the default trtol's edge scatter
+* does not move, and trtol 1 would cost half as many steps again
+.option reltol=1e-4
 
 .control
 save v(osc) v(vdd) i(vdd)
