@@ -5,7 +5,8 @@ whole circuit from a 10 us supply ramp while calibrating at 110 kOhm
 .include board.inc
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.option reltol=1e-4 trtol=1
+* the default trtol: at trtol 1 this deck took 88,047 steps at tt, as many as at 0.4 ns before
+.option reltol=1e-4
 
 vdd vdd 0 pwl(0 {held*vsup} 10u {vsup})
 vdig vdig 0 pwl(0 {held*vsup} 10u {vsup})
