@@ -82,3 +82,39 @@ def test_the_cost_lines_give_each_run_and_the_totals(capsys):
     printed = capsys.readouterr().out
     assert "steps_cal_19 = 5417\n" in printed and "cpu_s_lin_r0_lo = 7.25\n" in printed
     assert "runs = 3\nsteps = 88417\ncpu_s = 319.75\n" in printed
+
+
+def fake_ngspice(log_text, periods=12, period=200e-9):
+    """subprocess.run stand-in that writes the log and a square wave on osc, as ngspice would."""
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log_text)
+        name = Path(command[-1]).stem
+        rows = []
+        for index in range(periods * 20):
+            time = index * period / 20
+            rows.append(f"{time:.6e} {1.8 if (index % 20) < 10 else 0.0:.3f}")
+        (Path(cwd) / f"{name}.dat").write_text("\n".join(rows) + "\n")
+        return type("Done", (), {"returncode": 0})()
+    return run
+
+
+@pytest.fixture
+def point_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(trim, "COSTS", {})
+
+
+def test_a_point_records_the_steps_and_cpu_of_its_log(monkeypatch, tmp_path, point_environment):
+    log = "Transient timepoints = 5419\n\nTransient analysis time = 18.49\n"
+    monkeypatch.setattr(trim.subprocess, "run", fake_ngspice(log))
+    period = trim.simulate(tmp_path, "cal_19", 2, 19, 1, 110e3, 5e6)
+    assert period == pytest.approx(200e-9, rel=1e-6)
+    assert trim.COSTS == {"cal_19": (5419, 18.49)}
+
+
+def test_a_point_whose_log_lacks_its_cost_fails(monkeypatch, tmp_path, point_environment):
+    monkeypatch.setattr(trim.subprocess, "run", fake_ngspice("No. of Data Rows : 5419\n"))
+    with pytest.raises(MeasureError, match="0 step counts"):
+        trim.simulate(tmp_path, "cal_19", 2, 19, 1, 110e3, 5e6)
