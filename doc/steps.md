@@ -18,13 +18,13 @@ The startup and current benches keep trtol 7 at their 1 ns cap. At trtol 1 the s
 
 ## Choice of the setting
 
-The range 2 transient of the whole bench (316 kOhm, code 16, 6 us, tt) was run in plain ngspice from the demo's deck with its options and step edited. The periods are the eight after the first.
+The range 2 transient of the whole bench (316 kOhm, code 16, 6 us, tt) was run in plain ngspice from the demo's deck with its options and step edited. The periods are the eight between its nine rising edges.
 
 | reltol | trtol | step cap | steps | CPU s | periods, ns |
 |---|---|---|---|---|---|
 | 1e-3 | 7 | 0.5 ns | 12,181 | 27.7 | 660.1 to 661.2, scattered (the whole bench before) |
 | 1e-4 | 7 | 1 ns | 7,951 | 23.6 | 661.4 falling to 660.7 |
-| 1e-4 | 7 | 3 ns | 3,410 | 9.2 | 657.6 to 661.3, scattered |
+| 1e-4 | 7 | 3 ns | 3,410 | 9.2 | 656.9 to 661.3, scattered |
 | 1e-4 | 3 | 3 ns | 5,041 | 15.5 | 661.5 falling to 660.8 |
 | 1e-4 | 1 | 3 ns | 6,434 | 19.0 | 661.5 falling to 660.8 |
 | 1e-4 | 1 | 6 ns | 5,539 | 17.9 | 661.5 falling to 660.8 |
