@@ -7,7 +7,7 @@ whole circuit at 3 MOhm on range 3 at the corner's supply and at both ends of th
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * reltol 1e-4 and trtol 1 hold the step short at the comparator's edge, so on the ramps it can
-* grow to a 200th of the period; at the default trtol a 3 ns step scattered the periods by 0.3%
+* grow to a 200th of the period; at the default trtol a 3 ns step scattered the periods by up to 0.6%
 .option reltol=1e-4 trtol=1
 
 .control
