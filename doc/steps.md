@@ -62,7 +62,7 @@ Steps are ngspice's transient timepoints and CPU seconds its transient analysis 
 | trim 20 points | 464,735 | 1,166 | 240,566 | 685 | 52% | 59% |
 | all five at tt | 794,072 | 2,047 | 460,686 | 1,354 | 58% | 66% |
 
-That is short of half the steps. The search is unchanged, the points below 1.7 MHz step at 3 ns along their ramps, and every period costs about 500 steps through its edges at reltol 1e-4. The trim search is the same deck in both and is not changed. It now takes about a sixth of the five benches' steps at a corner and a quarter of the trim bench's. The trim search's CPU is 5% higher in the later run at the same step count, which is the spread of CPU time on a shared machine.
+That is short of half the steps. The search is unchanged, the points below 1.7 MHz step at 3 ns along their ramps, and every period costs about 500 steps through its edges at reltol 1e-4. It now takes about a sixth of the five benches' steps at a corner and a quarter of the trim bench's. The trim search's CPU is 5% higher in the later run at the same step count, which is the spread of CPU time on a shared machine.
 
 Now, at every corner:
 
