@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic import compile_design  # noqa: E402
 from measure import (CAL_HZ, MeasureError, error_pct, read_columns, rising_edges,  # noqa: E402
-                     search_record, settled_period, worst)
+                     search_record, settled_period, transient_cost, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,18 +27,20 @@ WORKERS = int(os.environ.get("TRIM_WORKERS", "3"))
 # the mismatch record takes the calibration and the linearity points only
 BAND = os.environ.get("TRIM_BAND_ENDS", "1") != "0"
 SETTLED = 1e-3
-# largest timestep as a share of the period: a coarser step moved the frequency by 0.1%,
-# and above 2 MHz the edge jitter of 1/600 still upset the drift test at ff_hot
-STEP_PERIODS = 1 / 600
-FAST_STEP_PERIODS = 1 / 1500
-# Below 2 MHz a 600th of the period exceeds 0.8 ns, where the trapezoidal rule passed over the
-# comparator's snap and let a swap come early or late, and gear held the latch half set.
-# Those points step at 1 ns at most with trtol 1.
-SLOW_HZ = 2e6
-SLOW_STEP_S = 1e-9
+# Every point runs at reltol 1e-4 and trtol 1, which hold the step short at the comparator's edge,
+# so on the ramps the step can grow to a 200th of the period, but never past 3 ns. At trtol 7 the
+# periods scattered by up to 0.14% at ff_hot, and at 0.4 MHz a step of 12 ns let a swap come early
+# or late at ss_cold and ff_hot, and one of 6 ns still did at ff_hot.
+STEP_PERIODS = 1 / 200
+MAX_STEP_S = 3e-9
+RELTOL = 1e-4
+# steps through the comparator and latch edges of one period at that tolerance
+EDGE_STEPS = 500
 # settling of the mirror's cascode gate on range 3 at 1 MOhm, which grows with R
 # the drawn mirror's wiring doubles it against the schematic
 RANGE3_SETTLE_S = 1.6e-6
+# time steps and CPU seconds of every run so far, by run name
+COSTS = {}
 
 DECK = """trim bench run {name}
 .include {header}
@@ -53,6 +55,7 @@ DECK = """trim bench run {name}
 .control
 save v(osc)
 tran {step} {stop}
+rusage tranpoints trantime
 wrdata {name}.dat v(osc)
 .endc
 .end
@@ -81,6 +84,7 @@ clate done_late 0 1p
 save v(done_late) v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
 stop when v(done_late) > {nearly}
 tran {step} {stop}
+rusage tranpoints trantime
 wrdata search.dat v(done) v(err) v(trim4_in) v(trim3_in) v(trim2_in) v(trim1_in) v(trim0_in)
 .endc
 .end
@@ -105,17 +109,17 @@ def logic_search(folder):
     # ngspice exits non-zero, so that exit passes only where the stop condition was met.
     if done.returncode != 0 and "condition met: stop" not in log.read_text(errors="replace"):
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    COSTS["search"] = transient_cost(log.read_text(errors="replace"))
     columns = read_columns(folder / "search.dat", 7)
     return search_record(columns[0], columns[1], columns[3], columns[5::2], vdd)
 
 
 def simulate(folder, name, range_, code, calon, ohms, hertz):
     """Period of osc from a transient that starts at the held operating point, None if it stood still."""
-    slow = hertz <= SLOW_HZ
     step, stop = step_of(hertz), stop_time(range_, ohms, hertz)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                root=ROOT, cells=STANDARD_CELLS, options=".option trtol=1" if slow else "", range=range_, code=code,
+                                root=ROOT, cells=STANDARD_CELLS, options=f".option reltol={RELTOL:g} trtol=1", range=range_, code=code,
                                 calon=calon, ohms=ohms,
                                 step=f"{step:.3e}", stop=f"{stop:.3e}"))
     log = folder / f"{name}.log"
@@ -123,6 +127,7 @@ def simulate(folder, name, range_, code, calon, ohms, hertz):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
+    COSTS[name] = transient_cost(log.read_text(errors="replace"))
     times, values = read_columns(folder / f"{name}.dat", 1)
     edges = rising_edges(times, values, float(os.environ["SIGNOFF_VDD"]) / 2)
     if len(edges) < 2:
@@ -173,7 +178,7 @@ def band_ends(errors, misses):
 
 def step_of(hertz):
     """Largest timestep of a point's transient."""
-    return min(STEP_PERIODS / hertz, SLOW_STEP_S) if hertz <= SLOW_HZ else FAST_STEP_PERIODS / hertz
+    return min(STEP_PERIODS / hertz, MAX_STEP_S)
 
 
 def stop_time(range_, ohms, hertz):
@@ -181,8 +186,9 @@ def stop_time(range_, ohms, hertz):
 
 
 def run_cost(range_, ohms, hertz):
-    """Time steps of a point's transient."""
-    return stop_time(range_, ohms, hertz) / step_of(hertz)
+    """Time steps of a point's transient: the ramps at the step cap, and the edges of each period."""
+    stop = stop_time(range_, ohms, hertz)
+    return stop / step_of(hertz) + EDGE_STEPS * stop * hertz
 
 
 def readings(folder, code, calibrated, sets):
@@ -227,7 +233,17 @@ def readings(folder, code, calibrated, sets):
             errors.append(error_pct(1 / period, line))
             print(f"{name.replace(prefix, prefix + '_err_pct', 1)} = {errors[-1]:.3f}")
         found[prefix] = (errors, misses) if keep_going else errors
+    print_costs(COSTS)
     return found
+
+
+def print_costs(costs):
+    for name, (steps, seconds) in costs.items():
+        print(f"steps_{name} = {steps}")
+        print(f"cpu_s_{name} = {seconds:.2f}")
+    print(f"runs = {len(costs)}")
+    print(f"steps = {sum(steps for steps, _ in costs.values())}")
+    print(f"cpu_s = {sum(seconds for _, seconds in costs.values()):.2f}")
 
 
 if __name__ == "__main__":
