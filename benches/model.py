@@ -30,6 +30,9 @@ RAMP_STEPS = 200
 RAMP_MAX_STEP_S = 1e-9
 # depths under the comparator's static trip between which the ramp is read and extrapolated to it
 RAMP_READ_V = (0.15, 0.05)
+# windows and steps of the sweeps that find each comparator's static trip about vth, each centred on
+# the trip that the one before found; mismatch put one trip 46 mV under vth (ss_cold, 70 C)
+TRIP_SWEEPS = ((0.1, 5e-3), (5e-3, 0.5e-3), (0.6e-3, 0.1e-3))
 # loop delay budget, 2 ns at 4.5 mV/ns and 5 ns at 0.5 mV/ns, linear in 1/slope
 BUDGET_S = 1.625e-9
 BUDGET_S_V_PER_S = 1.6875e-9 * 1e6
@@ -92,6 +95,20 @@ class Figures:
         return value
 
 
+def trip_sweeps():
+    """Control lines that sweep each comparator's input with the other capacitor held high and print
+    trip_a and trip_b, the level at which q or qb falls; a trip not found prints -1."""
+    lines = []
+    for side, other, output in (("a", "b", "q"), ("b", "a", "qb")):
+        lines += [f"alter vcap{other} dc = 0.7", "set centre = $threshold"]
+        for window, step in TRIP_SWEEPS:
+            lines += [f"let low = $centre - {window:g}", f"let high = $centre + {window:g}",
+                      f"dc vcap{side} $&low $&high {step:g}", "let trip = -1",
+                      f"meas dc trip when v(xdut.xtimer.{output})=$middle fall=1", "set centre = $&trip"]
+        lines += [f"let trip_{side} = trip", f"print trip_{side}"]
+    return "\n".join(lines)
+
+
 def fill(template, **values):
     """A deck template with each @NAME@ replaced; a placeholder left over is a fault of the template."""
     text = (DECKS / template).read_text()
@@ -105,7 +122,7 @@ def fill(template, **values):
 
 def common():
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT,
-            "cells": STANDARD_CELLS}
+            "cells": STANDARD_CELLS, "trips": trip_sweeps()}
 
 
 def run_deck(folder, name, text):
@@ -260,7 +277,7 @@ def trips(text):
     values = printed(text, ["trip_a", "trip_b"])
     found = (values["trip_a"], values["trip_b"])
     if not all(0 < level < 1 for level in found):
-        raise MeasureError(f"no static trip within 40 mV of vth: {found}")
+        raise MeasureError(f"no static trip within {TRIP_SWEEPS[0][0] * 1e3:g} mV of vth: {found}")
     return found
 
 

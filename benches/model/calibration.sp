@@ -91,41 +91,14 @@ print balance_a_middle balance_b_middle
 * static trip of both comparators, with the holders of q and qb open
 * The other capacitor is held high, so the latch follows the swept comparator without hysteresis.
 * The gain of the first stage is only about one, so mismatch in the chain moves the trip by
-* as much as the first stage's own offset. A coarse sweep finds the trip and a fine one reads it.
+* as much as the first stage's own offset. Each sweep narrows the window of the one before.
 let value = v(vdd) / 2
 set middle = $&value
 alter rq = 1e15
 alter rqb = 1e15
 let value = v(xdut.vth)
 set threshold = $&value
-alter vcapb dc = 0.7
-let low = $threshold - 40m
-let high = $threshold + 40m
-dc vcapa $&low $&high 2m
-let trip = -1
-meas dc trip when v(xdut.xtimer.q)=$middle fall=1
-set coarse = $&trip
-let low = $coarse - 2m
-let high = $coarse + 2m
-dc vcapa $&low $&high 0.1m
-let trip = -1
-meas dc trip when v(xdut.xtimer.q)=$middle fall=1
-let trip_a = trip
-print trip_a
-alter vcapa dc = 0.7
-let low = $threshold - 40m
-let high = $threshold + 40m
-dc vcapb $&low $&high 2m
-let trip = -1
-meas dc trip when v(xdut.xtimer.qb)=$middle fall=1
-set coarse = $&trip
-let low = $coarse - 2m
-let high = $coarse + 2m
-dc vcapb $&low $&high 0.1m
-let trip = -1
-meas dc trip when v(xdut.xtimer.qb)=$middle fall=1
-let trip_b = trip
-print trip_b
+@TRIPS@
 alter rq = 1
 alter rqb = 1
 
