@@ -188,3 +188,93 @@ The first whole circuit was read as at a design review, with private simulations
      - The comparator's tests stopped at 0.5 and 5 mV/ns and the linearity points at 10 R0, while readings are valid from 0.4 to 6 MHz.
      - The comparator is designed and tested from 0.35 to 6.5 mV/ns, and the trim bench prints the band ends.
      - timer_block at 0.35, 0.5, 5 and 6.5 mV/ns, also at the four crossings (no runt or missed swap, doc/crossings.md); trim bench band_error_pct. The point at 12.5 MOhm on range 3 at ss_cold that gave no reading was an integration artefact (failure note on slow trim points), and the trim bench's points below 2 MHz now step at 1 ns at most; in the clean-clone CI run every band end read at every corner, worst 1.131%. The model bench takes the loop delay against the ramp slope.
+
+Findings on the signed-off converter
+------------------------------------
+
+The signed-off converter was read again with its netlists, benches, model, logic, flow and layout script, the README's commands were run as a new user would run them, and short trials of the film loop and of the model's delay fit were made. The changed plan (start-up path, range accuracy, model, CPU and power-down) was then read once more, which added R37 to R41 from estimates worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R27
+     - high
+     - ``make demo`` failed on a clean clone at tt: its 4 us run at a 1 ns step gave four periods whose halves differed by 0.105%, against the 0.1% drift test. CI never ran the demo, and no row uses the demo, handover or pins benches.
+     - The demo runs the whole bench's range 2 transient, 6 us at a 3 ns cap with reltol 1e-4 and trtol 1, and takes its reading from eight settled periods, with the drift test unchanged (failure note on the demo's short reading).
+     - .ci/run runs ``make test`` and ``make demo`` as the README gives them. @R27RUN@
+   * - R28
+     - high
+     - With cal low the film loop has no start-up path: the OTA tail is the 2 nA floor, and the 1.5 uA kick flows only while cal is high. In the vhold block's fixture at tt with 110 kOhm and cal low the pin sat near 0.3 mV from 20 to 300 us. An open film that returns, a supply dip without a reset and the hand-over from calibration all start from that state, and every top-level bench starts from the held operating point.
+     - Not built yet. A start-up current on the loop's error (pin below about 0.8 V_r, let go with hysteresis before V_r) replaces the kick switched by cal, and a restart bench with cal low holds the host wait of 150 us at every corner.
+     - not built yet; signoff/pending lists restart
+   * - R29
+     - high
+     - The model's loop delay was fitted on the whole converter on range 2, and the agree bench compared range 2 at nearly the same frequencies, so agreement could not fail: C times V_th 10% high, 20% low or 40% high was absorbed into fitted delays of -382 to +351 ns.
+     - The loop delay comes from the timer alone: a deck of the converter with its film open, so that the mirror's outputs carry no current, drives the drawn steering node with an ideal current at six ramps from 0.25 to 7 mV/ns, and takes each comparator's delay from the ramp's crossing of its static trip to the hand-over. The model takes each comparator's static trip as V_th and charges C / C_charging of the delay to a half-period. A negative delay fails the model bench, and the worst delay against its budget is the row loop_delay (at most twice). The agree bench holds the model against the transistors on range 3, on which no term is measured, and the model bench prints the model at every linearity point and band end of the trim bench. The planted fault model_capacitor_scaled takes the model's C 10% high.
+     - @R29RUN@
+   * - R30
+     - medium
+     - The trim bench put 110 kOhm on both the test pin and the sensor during the search and the calibration point, so a cal line that never reached the pin select gave the same code and error. search_err was printed and judged by no row.
+     - The sensor carries 1 kOhm while cal is high, in the search and at the calibration point. The trim bench also reads 110 kOhm on the sensor with cal low at the picked code and prints it against the calibration point (sensor_vs_cal_pct). search_err is a row of the converter's configuration.
+     - trim bench, rows cal_frequency and search_err. In a private copy whose pin select's cal input was tied to vss, the trim bench at tt (schematic cells with the extracted mirror) ended its search at code 1 with err clear, because the 162 MHz oscillator aliases in the logic's count, and read 162.2 MHz at the calibration point, so cal_frequency fails (3,469% against 2%). @R30CI@
+   * - R31
+     - medium
+     - The loop's worst point is the calibration kick (46.0 degrees at ff_hot on the schematic, 45.8 on the extracted mirror), a 15:1 copy from a 4/4 diode into a 7.5/0.5 device. 1.3 and 1.6 times the kick gave 45.03 and 44.47 degrees, and no bench samples it.
+     - Not built yet. The start-up copy is made of devices of the floor diode's length, and the loop bench's worst regulated point under 20 fixed-seed samples at ff_hot becomes a row.
+     - not built yet; signoff/pending lists loop-mismatch
+   * - R32
+     - medium
+     - Every converter row simulates the merged extraction, which no LVS sees, and the merge was checked once by one supply current.
+     - make extract reads the merged netlist back and compares it with Magic's: each class of model, length, gate, body and drain-source pair must keep its summed width times m, and m must equal the kit's mult. Any difference removes the merged file and fails the target.
+     - make extract in .ci/run (418 extracted devices in 89 merged ones, every class equal); unit tests with a dropped finger, a finger on other terminals, another length, an extra device and a kept dummy, each of which must fail
+   * - R33
+     - high
+     - Range 0's gain against range 2 spreads with a sigma of 3.52% at tt and 3.67% at ss_cold (30 samples), and the mismatch record has 4 of 16 seeds beyond 5% of reading on range 0 (worst 8.19%).
+     - Not built yet. Every range's gain sigma at most 1.5% at tt and ss_cold, designed to 1.2%, from a larger range-0 output that tracks the diode and a smaller share of the OTA offset.
+     - gains bench, stretch rows gain_spread_r0, r1 and r3; signoff/pending lists range0-spread and linearity-mismatch
+   * - R34
+     - medium
+     - The sign-off took 1,549 s on 8 cores on one machine and 3,857 s on another, about three CPU-hours, mostly transients whose print step capped the time step at a 600th to a 1,500th of the period. On a 2-core machine CI would pass its two hours.
+     - @R34FIX@
+     - @R34RUN@
+   * - R35
+     - low
+     - Bench gaps: held.inc starts capa at 0.25 V against a ramp mean of 0.32 V, the supply bench runs 3 MOhm for 10 us against the 11.1 us that the trim bench allows, the startup row judges one period, the timer block bench loads the steering node with 165 fF against about 0.42 pF drawn, and the pins carry no pad leakage.
+     - Not built yet. Each bench mended, and the board carries an analog pad's leakage at each pin.
+     - not built yet; signoff/pending lists bench-gaps
+   * - R36
+     - low
+     - The drawn mirror is not common-centroid in y, because its rows' met2 buses differ in track count (row pitches of 25.87 to 30.37 um put group centroids up to 2.48 um below the centre row), and the layout plot does not show which finger belongs to which device.
+     - Not built yet. Equal bus heights in every row, and a plot that colours each group.
+     - not built yet; signoff/pending lists mirror-centroid
+   * - R37
+     - high
+     - A kick switched on the loop's state (tail copy near zero, OTA output at its rail) raises the OTA's gm to about 19 uS at 10 MOhm on range 3, about 9 degrees of margin, and can hold itself on in a one-sided limit cycle.
+     - Not built yet. The kick is switched on the loop's error with hysteresis, the loop bench adds kick-on points at 0.83 R0 and 12.5 R0 of range 3, and restart is judged against the held period of the same film.
+     - not built yet; signoff/pending lists restart
+   * - R38
+     - high
+     - In power-down, range 3's gate line and cascode gate start from vdd on wake and take some 60 us, and pd raised before done would end the search at code 31 with err.
+     - Not built yet. A precharge from a replica on wake, and pd before done restarts the search.
+     - not built yet; signoff/pending lists power-down
+   * - R39
+     - high
+     - Diode copies for range 0 that are switched off by their gates alone leak nanoamperes into range 3's 32 nA at ff_hot, and fixed tail and cascode-bias copies fall to a twentieth of the film current on range 0.
+     - Not built yet. Whole diode slices, each with its trim, its cascode with both gates at vdd when off, and its share of the tail and cascode-bias copies.
+     - not built yet; signoff/pending lists range0-spread
+   * - R40
+     - medium
+     - The range budget left out range 2's own 25-unit output (0.64%), range 1 reads 1.41 to 1.45% against a 1.5% gate whose 30-sample sigma is uncertain by 13%, and four times the OTA pair gives 0.43 mV, not 0.4.
+     - Not built yet. Each range is budgeted as its output, range 2's output, the offset term and the measured residual in squares, to 1.2%.
+     - not built yet; signoff/pending lists range0-spread
+   * - R41
+     - medium
+     - A restart row of five cases each run to 150 us at every corner would cost about three CPU-hours at a 200th of a period.
+     - Not built yet. Each restart run ends once settled plus a fixed count of periods, and every new bench enters the README's cost table before its row lands.
+     - not built yet; signoff/pending lists restart

@@ -516,3 +516,12 @@ def test_jitter_rows_without_a_noise_file_fail(tmp_path):
     currents = [[1e-6] * len(bench.RANGE_POINTS) for _ in range(4)]
     with pytest.raises(MeasureError, match="noise_r2p3.dat is missing"):
         bench.jitter_rows(tmp_path, FlatConverter, currents, 0.5)
+
+
+def test_trip_sweeps_narrow_without_losing_the_trip():
+    for (_, coarse_step), (window, step) in zip(bench.TRIP_SWEEPS, bench.TRIP_SWEEPS[1:]):
+        assert window >= coarse_step > step
+    text = bench.trip_sweeps()
+    assert text.count("dc vcapa ") == text.count("dc vcapb ") == len(bench.TRIP_SWEEPS)
+    assert text.index("print trip_a") < text.index("alter vcapa dc = 0.7") < text.index("print trip_b")
+    assert "v(xdut.xtimer.q)=$middle" in text and "v(xdut.xtimer.qb)=$middle" in text

@@ -30,7 +30,7 @@ V_r and V_th are taps of one resistor string on the reference, so the frequency 
 
 The mirror is the drawn core. layout/mirror.py (gdstk) places one 20/0.5 PMOS unit finger over and over: the diode, trim, tail copy, cascode-bias copy and the four outputs interleaved common-centroid in one array with a dummy ring, the cascodes in an array of their own with the same interleaving, and the range and trim switches in a strip along one side. The cell measures 107.1 um by 307.3 um (32,906 um2). Its plot is doc/mirror_layout.png, made by tools/plot_layout.py.
 
-signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen, a capacitance-only extraction, and the trim span on that extraction at every corner. Every row of signoff/dialrange.toml simulates the extracted mirror. Magic writes one device a finger, which made every top-level transient about three times slower, so `make extract` writes the same netlist with each group of identical fingers as one finger with m and the kit's mult set to their count (tools/merge_fingers.py). On the current bench at tt that netlist gave the same supply current and edges as Magic's (218.686 uA both) in 45 s instead of 103 s. The kit scales its mismatch draw by mult, so a group keeps the spread of its whole area.
+signoff/mirror.toml signs the mirror off alone: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and Netgen, a capacitance-only extraction, and the trim span on that extraction at every corner. Every row of signoff/dialrange.toml simulates the extracted mirror. Magic writes one device a finger, which made every top-level transient about three times slower, so `make extract` writes the same netlist with each group of identical fingers as one finger with m and the kit's mult set to their count (tools/merge_fingers.py). On the current bench at tt that netlist gave the same supply current and edges as Magic's (218.686 uA both) in 45 s instead of 103 s. The kit scales its mismatch draw by mult, so a group keeps the spread of its whole area. No LVS sees the merged netlist, so `make extract` reads it back and compares it with Magic's: every class of model, length, gate, body and drain-source pair must keep its summed width times m, and m must equal mult, or the merged file is removed and the target fails. The present layout gives 418 extracted devices in 89 merged ones with every class equal.
 
 ## Ranges
 
