@@ -207,7 +207,7 @@ The signed-off converter was read again with its netlists, benches, model, logic
      - high
      - ``make demo`` failed on a clean clone at tt: its 4 us run at a 1 ns step gave four periods whose halves differed by 0.105%, against the 0.1% drift test. CI never ran the demo, and no row uses the demo, handover or pins benches.
      - The demo runs the whole bench's range 2 transient, 6 us at a 3 ns cap with reltol 1e-4 and trtol 1, and takes its reading from eight settled periods, with the drift test unchanged (failure note on the demo's short reading).
-     - .ci/run runs ``make test`` and ``make demo`` as the README gives them. @R27RUN@
+     - .ci/run runs ``make test`` and ``make demo`` as the README gives them. In the clean-clone run both passed, the demo reading 1.5131 MHz at tt (schematic cells with the extracted mirror), and ``make demo`` passed twice in a row in the step trials.
    * - R28
      - high
      - With cal low the film loop has no start-up path: the OTA tail is the 2 nA floor, and the 1.5 uA kick flows only while cal is high. In the vhold block's fixture at tt with 110 kOhm and cal low the pin sat near 0.3 mV from 20 to 300 us. An open film that returns, a supply dip without a reset and the hand-over from calibration all start from that state, and every top-level bench starts from the held operating point.
@@ -217,12 +217,12 @@ The signed-off converter was read again with its netlists, benches, model, logic
      - high
      - The model's loop delay was fitted on the whole converter on range 2, and the agree bench compared range 2 at nearly the same frequencies, so agreement could not fail: C times V_th 10% high, 20% low or 40% high was absorbed into fitted delays of -382 to +351 ns.
      - The loop delay comes from the timer alone: a deck of the converter with its film open, so that the mirror's outputs carry no current, drives the drawn steering node with an ideal current at six ramps from 0.25 to 7 mV/ns, and takes each comparator's delay from the ramp's crossing of its static trip to the hand-over. The model takes each comparator's static trip as V_th and charges C / C_charging of the delay to a half-period. A negative delay fails the model bench, and the worst delay against its budget is the row loop_delay (at most twice). The agree bench holds the model against the transistors on range 3, on which no term is measured, and the model bench prints the model at every linearity point and band end of the trim bench. The planted fault model_capacitor_scaled takes the model's C 10% high.
-     - @R29RUN@
+     - agree bench, row model_agreement at tt: 0.185% in the clean-clone CI run (range 3 at 0.4 to 6 MHz, code 19, model against schematic cells with the extracted mirror); without the C / C_charging share of the delay the same decks gave 0.985% (failure note on the steering node's share). The planted fault model_capacitor_scaled read 9.272% in that run and was caught. Model bench: row loop_delay at 1.21, 1.31 and 2.39 times the budget at tt, ss_cold and ff_hot, missed at ff_hot and listed in signoff/pending; the datasheet tables the model against the trim bench at every linearity point and band end of each corner, differences of at most 0.21 points.
    * - R30
      - medium
      - The trim bench put 110 kOhm on both the test pin and the sensor during the search and the calibration point, so a cal line that never reached the pin select gave the same code and error. search_err was printed and judged by no row.
      - The sensor carries 1 kOhm while cal is high, in the search and at the calibration point. The trim bench also reads 110 kOhm on the sensor with cal low at the picked code and prints it against the calibration point (sensor_vs_cal_pct). search_err is a row of the converter's configuration.
-     - trim bench, rows cal_frequency and search_err. In a private copy whose pin select's cal input was tied to vss, the trim bench at tt (schematic cells with the extracted mirror) ended its search at code 1 with err clear, because the 162 MHz oscillator aliases in the logic's count, and read 162.2 MHz at the calibration point, so cal_frequency fails (3,469% against 2%). @R30CI@
+     - trim bench, rows cal_frequency and search_err. In a private copy whose pin select's cal input was tied to vss, the trim bench at tt (schematic cells with the extracted mirror) ended its search at code 1 with err clear, because the 162 MHz oscillator aliases in the logic's count, and read 162.2 MHz at the calibration point, so cal_frequency fails (3,469% against 2%). In the clean-clone CI run search_err read 0 at every corner, and the sensor read 0.508%, 0.352% and 0.664% below the calibration point at tt, ss_cold and ff_hot.
    * - R31
      - medium
      - The loop's worst point is the calibration kick (46.0 degrees at ff_hot on the schematic, 45.8 on the extracted mirror), a 15:1 copy from a 4/4 diode into a 7.5/0.5 device. 1.3 and 1.6 times the kick gave 45.03 and 44.47 degrees, and no bench samples it.
@@ -241,8 +241,8 @@ The signed-off converter was read again with its netlists, benches, model, logic
    * - R34
      - medium
      - The sign-off took 1,549 s on 8 cores on one machine and 3,857 s on another, about three CPU-hours, mostly transients whose print step capped the time step at a 600th to a 1,500th of the period. On a 2-core machine CI would pass its two hours.
-     - @R34FIX@
-     - @R34RUN@
+     - Every top-level transient runs at reltol 1e-4 with its step capped at a 200th of the period and never over 3 ns, with trtol 1 where the edges need it, and range 3 of the whole bench runs only as long as its settling needs. Every transient bench prints its time steps and CPU (``rusage``), tools/bench_cost.py tables them, and each figure was read again with the step caps halved (README, Integration step).
+     - README bench cost table from the clean-clone CI run: .ci/run 1,568 s on 8 cores and 10,118 CPU seconds in all, the top-level benches 1,399,404 steps. At tt the five top-level benches took 58% of their former steps and 66% of their CPU (doc/steps.md). No figure moved by more than its stated step noise with the step caps halved. Half of the former CPU is not reached, which signoff/pending lists as signoff-cpu.
    * - R35
      - low
      - Bench gaps: held.inc starts capa at 0.25 V against a ramp mean of 0.32 V, the supply bench runs 3 MOhm for 10 us against the 11.1 us that the trim bench allows, the startup row judges one period, the timer block bench loads the steering node with 165 fF against about 0.42 pF drawn, and the pins carry no pad leakage.

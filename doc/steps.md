@@ -1,6 +1,6 @@
 # Integration step of the top-level benches
 
-Every top-level transient of the converter runs the trapezoidal rule at reltol 1e-4, with its largest step set to a 200th of the period of its reading and never more than 3 ns. The tight reltol holds the step at a few picoseconds through each comparator and latch edge, and the cap bounds it along the capacitor ramps. The benches below 2 MHz (whole, supply and the demo) and every trim point also run at trtol 1, because at trtol 7 a step near 3 ns scattered the periods and at 0.4 MHz a longer step let a swap come early or late. The trim bench's search through d_cosim keeps its 1 ns step, because the calibration logic reads every edge on its 50 MHz clock, so the savings are in the readings.
+The README gives the present setting under Integration step, with the step noise of every figure. This page records how the setting was chosen and what each bench cost before and after it.
 
 | bench | reading | step before | step now | trtol now | length before | length now |
 |---|---|---|---|---|---|---|
@@ -86,65 +86,7 @@ The trim bench's wall time is set by its search, then its calibration point, the
 
 With three workers the trim bench alone takes about 1.9 times its search. Four workers would cut 54 to 64 s from each path, but the three corners' points run at the same time on a sign-off machine of 8 cores beside the other benches, so TRIM_WORKERS stays at 3.
 
-## Step noise
-
-Each figure was read at the new setting and again with every step cap halved (whole and supply at 1.5 ns, startup and current at 0.5 ns, the trim points at a 400th of the period up to 1.5 ns), the tolerances unchanged. The current bench ran at tt only, where its row is held. A figure may move between the two by no more than its step noise:
-
-| figure | step noise |
-|---|---|
-| a frequency or period (freq_mhz, cal_freq_mhz, final_period_ns) | 0.05% of its value |
-| a figure in percent (error_pct, cal_error_pct, lin_err_pct, band_err_pct, linearity_error_pct, period_error_pct, shift_pct) | 0.05 percentage points |
-| bias_settle_us | 0.05 us |
-| idd_ua | 0.1% of its value |
-
-| bench | figure | tt | tt, step halved | ss_cold | ss_cold, step halved | ff_hot | ff_hot, step halved | largest move | allowed |
-|---|---|---|---|---|---|---|---|---|---|
-| whole | freq_mhz_r0 | 1.51421 | 1.51428 | 1.36157 | 1.36159 | 1.6977 | 1.69771 | +0.005 % | 0.05 % |
-| whole | error_pct_r0 | -4.233 | -4.229 | -13.887 | -13.886 | 7.372 | 7.372 | +0.004 points | 0.05 points |
-| whole | freq_mhz_r1 | 1.5121 | 1.51218 | 1.35963 | 1.35966 | 1.69564 | 1.69566 | +0.005 % | 0.05 % |
-| whole | error_pct_r1 | -4.366 | -4.361 | -14.009 | -14.008 | 7.242 | 7.243 | +0.005 points | 0.05 points |
-| whole | freq_mhz_r2 | 1.51315 | 1.51323 | 1.36087 | 1.36088 | 1.69644 | 1.69645 | +0.005 % | 0.05 % |
-| whole | error_pct_r2 | -4.3 | -4.295 | -13.931 | -13.93 | 7.292 | 7.293 | +0.005 points | 0.05 points |
-| whole | freq_mhz_r3 | 1.51414 | 1.51422 | 1.36406 | 1.36408 | 1.69915 | 1.69918 | +0.005 % | 0.05 % |
-| whole | error_pct_r3 | -4.237 | -4.232 | -13.729 | -13.728 | 7.464 | 7.465 | +0.005 points | 0.05 points |
-| whole | error_pct | 4.366 | 4.361 | 14.009 | 14.008 | 7.464 | 7.465 | -0.005 points | 0.05 points |
-| supply | freq_mhz_corner | 1.59565 | 1.5957 | 1.43723 | 1.43725 | 1.79037 | 1.79038 | +0.003 % | 0.05 % |
-| supply | freq_mhz_1v62 | 1.59545 | 1.59551 | 1.43723 | 1.43725 | 1.7848 | 1.7848 | +0.004 % | 0.05 % |
-| supply | freq_mhz_1v98 | 1.59764 | 1.59773 | 1.43804 | 1.43807 | 1.79037 | 1.79038 | +0.006 % | 0.05 % |
-| supply | shift_pct | 0.1375 | 0.1392 | 0.0558 | 0.0568 | 0.3108 | 0.3117 | +0.002 points | 0.05 points |
-| startup | period_error_pct_zero | 0.003 | 0.005 | 0.044 | 0.039 | -0.006 | 0.008 | +0.014 points | 0.05 points |
-| startup | period_error_pct_high | -0.027 | -0.021 | 0.006 | 0.01 | 0.025 | 0.006 | -0.019 points | 0.05 points |
-| startup | final_period_ns | 230.541 | 230.541 | 256.586 | 256.599 | 205.562 | 205.619 | +0.028 % | 0.05 % |
-| startup | period_error_pct | 0.027 | 0.021 | 0.044 | 0.039 | 0.025 | 0.008 | -0.017 points | 0.05 points |
-| startup | bias_settle_us | 7.694 | 7.694 | 7.223 | 7.222 | 7.567 | 7.567 | -0.001 us | 0.05 us |
-| current | idd_ua | 213.89 | 213.888 |  |  |  |  | -0.001 % | 0.1 % |
-| trim | cal_freq_mhz | 4.51958 | 4.51978 | 4.57534 | 4.57489 | 4.55777 | 4.55954 | +0.039 % | 0.05 % |
-| trim | cal_error_pct | 0.559 | 0.555 | 0.668 | 0.658 | 0.281 | 0.32 | +0.039 points | 0.05 points |
-| trim | lin_err_pct_r0_lo | -0.372 | -0.372 | -0.092 | -0.084 | -0.732 | -0.735 | +0.008 points | 0.05 points |
-| trim | lin_err_pct_r0_mid | 0.456 | 0.456 | 0.784 | 0.792 | 0.223 | 0.217 | +0.008 points | 0.05 points |
-| trim | lin_err_pct_r0_hi | 0.811 | 0.808 | 1.097 | 1.103 | 0.699 | 0.691 | -0.008 points | 0.05 points |
-| trim | lin_err_pct_r1_lo | -0.521 | -0.522 | -0.247 | -0.24 | -0.776 | -0.783 | +0.007 points | 0.05 points |
-| trim | lin_err_pct_r1_mid | 0.266 | 0.266 | 0.494 | 0.499 | 0.165 | 0.162 | +0.005 points | 0.05 points |
-| trim | lin_err_pct_r1_hi | 0.723 | 0.72 | 0.884 | 0.886 | 0.699 | 0.698 | -0.003 points | 0.05 points |
-| trim | lin_err_pct_r2_lo | -0.614 | -0.616 | -0.459 | -0.456 | -0.78 | -0.781 | +0.003 points | 0.05 points |
-| trim | lin_err_pct_r2_mid | 0.278 | 0.276 | 0.432 | 0.433 | 0.232 | 0.234 | -0.002 points | 0.05 points |
-| trim | lin_err_pct_r2_hi | 0.688 | 0.686 | 0.924 | 0.924 | 0.761 | 0.763 | +0.002 points | 0.05 points |
-| trim | lin_err_pct_r3_lo | -0.505 | -0.505 | -0.356 | -0.352 | -0.583 | -0.581 | +0.004 points | 0.05 points |
-| trim | lin_err_pct_r3_mid | 0.276 | 0.276 | 0.549 | 0.552 | 0.377 | 0.382 | +0.005 points | 0.05 points |
-| trim | lin_err_pct_r3_hi | 0.704 | 0.702 | 0.978 | 0.976 | 1.037 | 1.04 | +0.003 points | 0.05 points |
-| trim | band_err_pct_r0_top | -0.61 | -0.61 | -0.365 | -0.357 | -0.99 | -0.993 | +0.008 points | 0.05 points |
-| trim | band_err_pct_r0_bottom | 0.868 | 0.865 | 1.144 | 1.149 | 0.78 | 0.773 | -0.007 points | 0.05 points |
-| trim | band_err_pct_r1_top | -0.723 | -0.722 | -0.455 | -0.449 | -1.003 | -1.008 | +0.006 points | 0.05 points |
-| trim | band_err_pct_r1_bottom | 0.797 | 0.793 | 0.953 | 0.955 | 0.781 | 0.781 | -0.004 points | 0.05 points |
-| trim | band_err_pct_r2_top | -0.841 | -0.843 | -0.686 | -0.684 | -1.029 | -1.031 | -0.002 points | 0.05 points |
-| trim | band_err_pct_r2_bottom | 0.755 | 0.752 | 0.999 | 0.998 | 0.843 | 0.845 | -0.003 points | 0.05 points |
-| trim | band_err_pct_r3_top | -0.713 | -0.714 | -0.588 | -0.586 | -0.817 | -0.815 | +0.002 points | 0.05 points |
-| trim | band_err_pct_r3_bottom | 0.782 | 0.78 | 1.029 | 1.026 | 1.177 | 1.181 | +0.004 points | 0.05 points |
-| trim | linearity_error_pct | 0.811 | 0.808 | 1.097 | 1.103 | 1.037 | 1.04 | +0.006 points | 0.05 points |
-| trim | band_misses | 0 | 0 | 0 | 0 | 0 | 0 | +0 | 0 |
-| trim | band_error_pct | 0.868 | 0.865 | 1.144 | 1.149 | 1.177 | 1.181 | +0.005 points | 0.05 points |
-
-The trim bench's figures with the step halved come from its calibration point and points rerun at the code that its search picked at that corner, without a second search, whose step does not change.
+The step noise of every figure, at the new setting and with every step cap halved, is tabled in the README under Integration step.
 
 ## Runs
 
