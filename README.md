@@ -82,7 +82,7 @@ signoff/pending lists every open figure and item, each with its reason; CI print
 
 ### Bench cost
 
-.ci/run took 1,568 s on 8 cores in that run (the aim is 20 minutes), of which the converter's sign-off took 1,474 s and the mirror's 21 s, and it used 10,118 CPU seconds in all (user and system time of every process it started, from /usr/bin/time). The former sign-off was estimated at about three CPU-hours, which was not remeasured on this machine, so the saving is short of half (signoff/pending, signoff-cpu). Each transient bench prints its time steps and the CPU of its transient analysis (ngspice's `rusage tranpoints trantime`), and `python3 tools/bench_cost.py build/signoff/dialrange/spec` tables them for the top-level benches:
+.ci/run took 1,568 s on 8 cores in that run (the aim is 20 minutes), of which the converter's sign-off took 1,474 s and the mirror's 21 s, and it used 10,118 CPU seconds in all (user and system time of every process it started, from /usr/bin/time). A second clean-clone run, after these documents were written, printed the same value for every row and sample in 1,443 s and 9,115 CPU seconds. The former sign-off was estimated at about three CPU-hours, which was not remeasured on this machine, so the saving is short of half (signoff/pending, signoff-cpu). Each transient bench prints its time steps and the CPU of its transient analysis (ngspice's `rusage tranpoints trantime`), and `python3 tools/bench_cost.py build/signoff/dialrange/spec` tables them for the top-level benches:
 
 | bench | tt steps | tt CPU s | ss_cold steps | ss_cold CPU s | ff_hot steps | ff_hot CPU s |
 |---|---|---|---|---|---|---|
