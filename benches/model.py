@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from measure import CAL_HZ, MeasureError, error_pct, reachable_codes, read_columns, rising_edges  # noqa: E402
 from dialrange import (CAL_OHMS, DECADE_START, Calibration, Converter, Delay, ModelError, Range,  # noqa: E402
                        Timer, least, period_jitter_s, resolution_pct)
-from trim import BAND_ENDS, POINTS, TEST_OHMS  # noqa: E402
+from trim import BAND_ENDS, POINTS, films, line_hz  # noqa: E402
 
 DECKS = HERE / "model"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -448,12 +448,9 @@ def trim_points(converter, code):
     calibrated = converter.calibration_frequency(code)
     rows = []
     for prefix, points in (("lin", POINTS), ("band", BAND_ENDS)):
-        for range_, start in enumerate(DECADE_START):
-            for label, multiple in points.items():
-                ohms = start * multiple
-                line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
-                hertz = converter.frequency(range_, ohms, code)
-                rows.append((f"{prefix}_r{range_}_{label}", hertz, error_pct(hertz, line)))
+        for range_, label, ohms in films(points):
+            hertz = converter.frequency(range_, ohms, code)
+            rows.append((f"{prefix}_r{range_}_{label}", hertz, error_pct(hertz, line_hz(calibrated, range_, ohms))))
     return rows
 
 

@@ -191,6 +191,17 @@ def run_cost(range_, ohms, hertz):
     return stop / step_of(hertz) + EDGE_STEPS * stop * hertz
 
 
+def films(points):
+    """(range, label, film in ohms) of every range at each of points' multiples of its decade start."""
+    return [(range_, label, start * multiple) for range_, start in enumerate(DECADE_START)
+            for label, multiple in points.items()]
+
+
+def line_hz(calibrated, range_, ohms):
+    """The 1/R line through the calibration point, on range_ at a film of ohms."""
+    return calibrated * (TEST_OHMS / ohms) * (DECADE_START[range_] / DECADE_START[2])
+
+
 def readings(folder, code, calibrated, sets):
     """Errors against the 1/R line through the calibration point, at each point of every range, for
     each (prefix, points, keep_going) of sets, run in one pool from the costliest point down.
@@ -198,13 +209,8 @@ def readings(folder, code, calibrated, sets):
     Returns {prefix: errors}, or {prefix: (errors, misses)} where keep_going is set, a point that
     gives no reading then being one of the misses as (name, reason).
     """
-    cases = []
-    for prefix, points, keep_going in sets:
-        for range_, start in enumerate(DECADE_START):
-            for label, multiple in points.items():
-                ohms = start * multiple
-                line = calibrated * (TEST_OHMS / ohms) * (start / DECADE_START[2])
-                cases.append((prefix, keep_going, f"{prefix}_r{range_}_{label}", range_, ohms, line))
+    cases = [(prefix, keep_going, f"{prefix}_r{range_}_{label}", range_, ohms, line_hz(calibrated, range_, ohms))
+             for prefix, points, keep_going in sets for range_, label, ohms in films(points)]
 
     def run(case):
         prefix, keep_going, name, range_, ohms, line = case

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from trim import BAND_ENDS, DECADE_START, POINTS  # noqa: E402
+from trim import BAND_ENDS, POINTS, films  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SETS = (("lin", POINTS), ("band", BAND_ENDS))
@@ -37,8 +37,7 @@ def figures(text, source):
 
 def points():
     """(prefix, range, label, film in ohms) of every point that the trim bench reads."""
-    return [(prefix, range_, label, start * multiple) for prefix, table in SETS
-            for range_, start in enumerate(DECADE_START) for label, multiple in table.items()]
+    return [(prefix, range_, label, ohms) for prefix, table in SETS for range_, label, ohms in films(table)]
 
 
 def film_text(ohms):
