@@ -92,7 +92,7 @@ signoff/pending lists every open figure and item, each with its reason; CI print
 | startup | 60,434 | 195 | 55,650 | 173 | 64,170 | 223 |
 | current | 4,198 | 15 |  |  |  |  |
 
-In all 1,399,404 time steps and 6,234 CPU seconds, with eight benches at a time on 8 cores. At tt the same five benches took 794,072 steps at the former step and 460,686 at the present one, 58% of the steps and 66% of the CPU (doc/steps.md, with the trim bench's search alone unchanged at 80,825 steps). The CPU of a step rises when every core is busy, so the CPU seconds above run higher than those of doc/steps.md for the same steps. The trim bench's figure includes its search through d_cosim (about 81,000 steps a corner).
+In all 1,399,404 time steps and 6,234 CPU seconds, with eight benches at a time on 8 cores. At tt the same five benches took 794,072 steps at the former step and 460,686 at the present one, 58% of the steps and 66% of the CPU (doc/steps.md, with the trim bench's search alone unchanged at 80,825 steps). The CPU of a step rises when every core is busy, so the CPU seconds above run higher than those of doc/steps.md for the same steps. The trim bench's figure includes its search through d_cosim (about 81,000 steps a corner). The demo, which .ci/run runs before the sign-off, took 6,434 steps and 15.9 CPU seconds at tt in the same run. The handover and pins benches print their steps too, but no row or step of .ci/run runs them.
 
 Wall time of each run in that .ci/run, in seconds, from its folder's first and last file:
 
