@@ -10,7 +10,7 @@ The converter holds a metal-oxide film at a tap voltage of a resistor string, co
 | vss | supply | ground |
 | vref | in | reference, 1.2 V nominal; the string draws about 2 uA from it, and the frequency does not depend on its value |
 | sensor | analog | film to vss, 5 pF at most |
-| testpin | analog | 110 kOhm calibration resistor to vss |
+| testpin | analog | 110 kOhm calibration resistor to vss, 5 pF at most |
 | rsel0 to rsel3 | in | one-hot range select, active high |
 | trim0 to trim4 | in | trim code, a higher code gives a higher frequency |
 | cal | in | high selects testpin and adds the start-up tail current of the film loop |
